@@ -1,0 +1,96 @@
+// Vicsa offset calibration
+
+module vicsa_cal #(
+  parameter int WAIT_CYCLES = 12
+) (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic [3:0]  Q,
+  output logic        CAL,
+  output logic [19:0] T,
+  output logic        READY
+);
+
+  typedef enum logic [2:0] {
+    WAIT = 3'd0,
+    SIGN = 3'd1,
+    BIT3 = 3'd2,
+    BIT2 = 3'd3,
+    BIT1 = 3'd4,
+    BIT0 = 3'd5,
+    DONE = 3'd6
+  } state_t;
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  state_t     state;
+  logic [3:0] wait_count;
+  logic [1:0] bit_index;
+  logic [3:0] sign;
+  logic [3:0] magnitude [4];
+  logic [3:0] magnitude_next [4];
+
+  // Assert reset at once, release it on the clock
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign reset_n = reset_sync[1];
+
+  // Keep a bit whose decision did not flip, and try the next one
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      magnitude_next[k] = magnitude[k];
+      if (Q[k] != sign[k]) magnitude_next[k][bit_index] = 1'b0;
+      if (bit_index != 2'd0) magnitude_next[k][bit_index - 2'd1] = 1'b1;
+    end
+  end
+
+  // Hold code 0 while the bias settles, then search the four codes together.
+  // Each read uses the code set at its opening edge; its decision is taken at
+  // the next edge.
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      state      <= WAIT;
+      wait_count <= '0;
+      bit_index  <= 2'd3;
+      sign       <= '0;
+      for (int k = 0; k < 4; k++) magnitude[k] <= '0;
+      CAL        <= 1'b1;
+      READY      <= 1'b0;
+    end else begin
+      case (state)
+        WAIT: begin
+          wait_count <= wait_count + 4'd1;
+          if (wait_count == 4'(WAIT_CYCLES - 1)) state <= SIGN;
+        end
+
+        SIGN: begin
+          sign <= Q;
+          for (int k = 0; k < 4; k++) magnitude[k] <= 4'b1000;
+          state <= BIT3;
+        end
+
+        BIT3, BIT2, BIT1, BIT0: begin
+          for (int k = 0; k < 4; k++) magnitude[k] <= magnitude_next[k];
+          bit_index <= bit_index - 2'd1;
+          if (state == BIT0) begin
+            state <= DONE;
+            CAL   <= 1'b0;
+            READY <= 1'b1;
+          end else begin
+            state <= state_t'(state + 3'd1);
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // Pack sign and magnitude of amplifier k
+  always_comb begin
+    for (int k = 0; k < 4; k++) T[5*k +: 5] = {sign[k], magnitude[k]};
+  end
+
+endmodule

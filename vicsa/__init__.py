@@ -1,0 +1,1 @@
+"""Vicsa measurement and model code."""
