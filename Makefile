@@ -9,10 +9,11 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 COSIM := build/cosim/vicsa_cal_cosim.so
+VECTORS := $(foreach bench,macro access standby,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim check check-logic check-python sim clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim clean
 
-all: netlists cosim
+all: netlists cosim vectors
 
 netlists: $(NETLISTS)
 
@@ -37,6 +38,11 @@ $(COSIM): rtl/vicsa_cal.sv bench/vicsa_cal_cosim.sv
 	cd build/cosim && ngspice -b vlnggen ../../rtl/vicsa_cal.sv ../../bench/vicsa_cal_cosim.sv > vlnggen.log 2>&1
 	@test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+vectors: $(VECTORS)
+
+build/bench/%_vectors.txt: vicsa/pattern.py
+	$(PYTHON) -m vicsa.pattern $* $@
 
 check: check-logic check-python
 

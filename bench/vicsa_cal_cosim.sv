@@ -1,5 +1,7 @@
 // Calibration logic for ngspice
 
+`timescale 1ns/1ps
+
 module vicsa_cal_cosim (
   input  logic [5:0]  in_bits,
   output logic [21:0] out_bits

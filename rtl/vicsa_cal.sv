@@ -1,5 +1,7 @@
 // Vicsa offset calibration
 
+`timescale 1ns/1ps
+
 module vicsa_cal #(
   parameter int WAIT_CYCLES = 12
 ) (

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Run time of each bench, summed over its ngspice runs."""
+
+import argparse
+import collections
+import glob
+import os
+import re
+import sys
+
+PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def bench_times(root):
+    """Seconds and run counts by configuration and bench, and runs without a time."""
+    seconds = collections.defaultdict(float)
+    runs = collections.Counter()
+    missing = collections.Counter()
+    for log in glob.glob(os.path.join(root, "*", "spec", "*", "*", "run.log")):
+        parts = log.split(os.sep)
+        key = (parts[-5], parts[-3])
+        with open(log, errors="replace") as handle:
+            found = PATTERN.findall(handle.read())
+        if found:
+            seconds[key] += float(found[-1])
+            runs[key] += 1
+        else:
+            missing[key] += 1
+    return seconds, runs, missing
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("root", help="signoff's build folder, for example build/signoff")
+    arguments = parser.parse_args()
+    seconds, runs, missing = bench_times(arguments.root)
+    keys = sorted(set(seconds) | set(missing), key=lambda key: -seconds.get(key, 0.0))
+    if not keys:
+        print(f"no ngspice runs under {arguments.root}")
+        return 1
+    print("Each ngspice run is single-threaded; its elapsed time is its CPU time while runs")
+    print("do not outnumber cores. Runs that crashed before reporting are counted apart.")
+    print(f"{'configuration':<16} {'bench':<12} {'runs':>5} {'seconds':>10} {'mean':>8} {'no time':>8}")
+    for key in keys:
+        count = runs.get(key, 0)
+        mean = seconds[key] / count if count else 0.0
+        print(f"{key[0]:<16} {key[1]:<12} {count:>5} {seconds.get(key, 0.0):>10.1f} {mean:>8.1f} "
+              f"{missing.get(key, 0):>8}")
+    print(f"total {sum(seconds.values()):.1f} s over {sum(runs.values())} runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
