@@ -1,6 +1,7 @@
 """Core bench figures"""
 
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -108,6 +109,7 @@ class CommandTest(unittest.TestCase):
 
     def run_post(self, bench, table):
         directory = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, directory)
         if table is not None:
             write_table(table, os.path.join(directory, f"{bench}.txt"))
         return subprocess.run([sys.executable, "-m", "vicsa.post", bench, "--dir", directory],
