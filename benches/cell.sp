@@ -1,0 +1,62 @@
+Vicsa bit-cell read current through the column mux
+
+.include $ROOT/spice/vicsa_column.sp
+.param vdd=1.3
+vsupply vdd 0 {vdd}
+
+* DL and DLB sit at vdd - 0.15 V, a stand-in for the amplifier's clamp level.
+vdl dl 0 {vdd-0.15}
+vdlb dlb 0 {vdd-0.15}
+
+* precharge off, then select, then row 0
+vpre pre_src 0 pulse(0 {vdd} 1n 150p 150p 20n 40n)
+rpre pre_src pre_n 200
+vsel sel_src 0 pulse(0 {vdd} 1.5n 150p 150p 20n 40n)
+rsel sel_src sel 200
+vseln seln_src 0 pulse({vdd} 0 1.5n 150p 150p 20n 40n)
+rseln seln_src sel_n 200
+vwl wl_src 0 pulse(0 {vdd} 2n 150p 150p 20n 40n)
+rwl wl_src wl0 200
+
+* idle rows and write driver
+rwloff wl_off 0 200
+rwe we 0 200
+rd d 0 200
+
+xcol wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off pre_n we d sel sel_n dl dlb vdd 0 vicsa_column
+
+* Row 0 holds a 1, so it draws from BLB. Every other row holds a 0 and leaks
+* from BL, against the signal.
+.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
+.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
+.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
+.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
+.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
+.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
+.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
+.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
+.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
+.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+
+.control
+save i(vdl) i(vdlb) v(dlb) v(xcol.blb) v(xcol.xcell0.q)
+tran 10p 6n
+
+* take the settled currents 3 ns after the word line
+meas tran idl avg i(vdl) from=5n to=6n
+meas tran idlb avg i(vdlb) from=5n to=6n
+meas tran vdlb avg v(dlb) from=5n to=6n
+meas tran vblb avg v(xcol.blb) from=5n to=6n
+meas tran qend find v(xcol.xcell0.q) at=6n
+let iread = 1e6 * (idl - idlb)
+let mux_drop = 1000 * (vdlb - vblb)
+echo "iread_ua = $&iread"
+echo "mux_drop_mv = $&mux_drop"
+.endc
