@@ -13,7 +13,7 @@ VECTORS := $(foreach bench,macro access standby,build/bench/$(bench)_vectors.txt
 
 .PHONY: all netlists cosim vectors check check-logic check-python sim clean
 
-all: netlists cosim vectors
+all: netlists build/vicsa_sa_cut.spice cosim vectors
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,10 @@ build/%.spice: xschem/%.sch
 	@test -s $@
 	@if grep -Eq '\bnet[0-9]+\b' $@; then \
 	  echo "$@: unlabelled net, every device pin needs a named net"; rm -f $@; exit 1; fi
+
+# Cut the clamp loop of the amplifier for its loop-gain bench
+build/vicsa_sa_cut.spice: build/vicsa_sa.spice tools/cut_clamp.py
+	$(PYTHON) tools/cut_clamp.py $< $@
 
 cosim: $(COSIM)
 

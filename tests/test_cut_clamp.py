@@ -1,0 +1,68 @@
+"""Clamp loop cut"""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+
+import cut_clamp  # noqa: E402
+
+NETLIST = """** sch_path: vicsa_sa.sch
+.subckt vicsa_sa DL DLB VBP SEN SAE CAL T4 T3 T2 T1 T0 OUT VDD VSS
+*.PININFO DL:B DLB:B
+XMCL XL XR DL DL sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=1
++ sa=0 sb=0 sd=0 mult=1 m=1
+XMCR XR XL DLB DLB sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=1
++ sa=0 sb=0 sd=0 mult=1 m=1
+XMNL XL XL FOOT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=1
+.ends
+"""
+
+
+class CutTest(unittest.TestCase):
+    def test_gate_moves_to_new_port(self):
+        print("cut: clamp gate on GATE, XR exposed")
+        text = cut_clamp.cut(NETLIST)
+        lines = text.splitlines()
+        self.assertIn(".subckt vicsa_sa_cut DL DLB VBP SEN SAE CAL T4 T3 T2 T1 T0 OUT VDD VSS XR GATE", lines)
+        clamp = [line for line in lines if line.startswith("XMCL ")]
+        self.assertEqual(clamp[0].split()[:5], ["XMCL", "XL", "GATE", "DL", "DL"])
+        self.assertIn("sa=0 sb=0 sd=0 mult=1 m=1", clamp[0])
+
+    def test_other_clamp_untouched(self):
+        print("cut: XMCR keeps its gate on XL")
+        text = cut_clamp.cut(NETLIST)
+        other = [line for line in text.splitlines() if line.startswith("XMCR ")]
+        self.assertEqual(other[0].split()[:5], ["XMCR", "XR", "XL", "DLB", "DLB"])
+
+    def test_missing_clamp_fails(self):
+        print("cut: a netlist without XMCL fails")
+        with self.assertRaises(cut_clamp.CutError):
+            cut_clamp.cut(NETLIST.replace("XMCL", "XMCX"))
+
+    def test_wrong_gate_fails(self):
+        print("cut: a clamp gate off XR fails")
+        with self.assertRaises(cut_clamp.CutError):
+            cut_clamp.cut(NETLIST.replace("XMCL XL XR", "XMCL XL XQ"))
+
+    def test_missing_subckt_fails(self):
+        print("cut: another cell fails")
+        with self.assertRaises(cut_clamp.CutError):
+            cut_clamp.cut(NETLIST.replace(".subckt vicsa_sa ", ".subckt vicsa_bias "))
+
+    def test_missing_file_fails(self):
+        print("cut: a missing source gives a non-zero exit")
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run(
+                [sys.executable, os.path.join(os.path.dirname(__file__), "..", "tools", "cut_clamp.py"),
+                 os.path.join(folder, "none.spice"), os.path.join(folder, "out.spice")],
+                capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse(os.path.exists(os.path.join(folder, "out.spice")))
+
+
+if __name__ == "__main__":
+    unittest.main()
