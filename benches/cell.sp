@@ -4,9 +4,13 @@ Vicsa bit-cell read current through the column mux
 .param vdd=1.3
 vsupply vdd 0 {vdd}
 
-* DL and DLB sit at vdd - 0.15 V, a stand-in for the amplifier's clamp level.
-vdl dl 0 {vdd-0.15}
-vdlb dlb 0 {vdd-0.15}
+* The amplifier holds the data lines at its clamp level, with its loads on
+* the bias, foot on, strobe off and code 0, as in a calibration read. The
+* meters between it and the column read the current that each line draws.
+xbias vbp vdd 0 vicsa_bias
+xamp dl_amp dlb_amp vbp vdd 0 vdd 0 0 0 0 0 out vdd 0 vicsa_sa
+vmdl dl_amp dl 0
+vmdlb dlb_amp dlb 0
 
 * precharge off, then select, then row 0
 vpre pre_src 0 pulse(0 {vdd} 1n 150p 150p 20n 40n)
@@ -46,17 +50,19 @@ xcol wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off w
 .ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 
 .control
-save i(vdl) i(vdlb) v(dlb) v(xcol.blb) v(xcol.xcell0.q)
+save i(vmdl) i(vmdlb) v(dlb) v(xcol.blb) v(xcol.xcell0.q)
 tran 10p 6n
 
 * take the settled currents 3 ns after the word line
-meas tran idl avg i(vdl) from=5n to=6n
-meas tran idlb avg i(vdlb) from=5n to=6n
+meas tran idl avg i(vmdl) from=5n to=6n
+meas tran idlb avg i(vmdlb) from=5n to=6n
 meas tran vdlb avg v(dlb) from=5n to=6n
 meas tran vblb avg v(xcol.blb) from=5n to=6n
 meas tran qend find v(xcol.xcell0.q) at=6n
-let iread = 1e6 * (idl - idlb)
+let iread = 1e6 * (idlb - idl)
+let clamp = 1000 * vdlb
 let mux_drop = 1000 * (vdlb - vblb)
 echo "iread_ua = $&iread"
 echo "mux_drop_mv = $&mux_drop"
+echo "clamp_mv = $&clamp"
 .endc
