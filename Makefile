@@ -48,6 +48,10 @@ vectors: $(VECTORS)
 build/bench/%_vectors.txt: vicsa/pattern.py
 	$(PYTHON) -m vicsa.pattern $* $@
 
+# Run the macro at typical, with the logic acting
+sim: all
+	signoff sim signoff/vicsa.toml macro --corner tt --samples 0 -j 2 --out build/sim
+
 check: check-logic check-python
 
 check-logic:

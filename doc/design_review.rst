@@ -74,9 +74,10 @@ row says otherwise.
      - The rows ask for about 300 CPU minutes, at least 37 minutes on 8
        cores.
      - minor
-     - Fewer mismatch samples, several instances in one deck where a row
-       takes the worst, longest benches listed first, CPU time logged for
-       each bench.
+     - The core benches let the truncation error set the time step, the
+       sense bench simulates one slice a sample with the timing chain's
+       edges replayed from sources and one read a transient, the longest
+       benches are listed first, and CPU time is logged for each bench.
      - The CI log's time table for each bench.
    * - R8
      - A sigma from 40 samples has an 11% standard error, so a correct model
@@ -124,7 +125,9 @@ row says otherwise.
      - The sense bench also reads the residual with codes found at the
        opposite ends of the temperature and supply ranges, held to 1 uA by
        a project row.
-     - ``sense`` prints ``residual_cross_ua``; project row residual_cross.
+     - Not built yet. The sense bench does not yet read with codes found
+       at the other end of the ranges, and the case stands in the pending
+       list as residual_cross.
    * - S2
      - Released one cycle after the supply settles, the search could decide
        the sign before the bias has started.

@@ -1,99 +1,148 @@
-"""Trip-point search of the sense bench"""
+"""Searches and edge replay of the sense bench"""
 
 import unittest
+
+import numpy as np
 
 from vicsa import sense
 from vicsa.waves import WaveError
 
 
-def fake_amplifiers(offsets, gain=1.02):
-    """Amplifiers that decide 1 while the injected current is below their
-    offset; the meter reads the level times a mirror gain."""
+def amplifier(offset, gain=1.02):
+    """An amplifier that decides 1 while the drawn current is below its
+    offset; its meter reads the level times a mirror gain."""
 
-    def simulate(levels):
-        results = []
-        for offset, amplifier_levels in zip(offsets, levels):
-            decisions = [1 if level * gain < offset else 0 for level in amplifier_levels]
-            currents = [level * gain for level in amplifier_levels]
-            results.append((decisions, currents))
-        return results
+    def decide(level):
+        current = level * gain
+        return (1 if current < offset else 0), current
 
-    return simulate
+    return decide
 
 
-class NarrowTest(unittest.TestCase):
+class BinarySearchTest(unittest.TestCase):
 
-    def test_first_flip(self):
-        print("the bracket closes on the first flip")
-        bracket, trip = sense.narrow([0, 1, 2, 3], [1, 1, 0, 0], [0.0, 1.1, 2.1, 3.0])
-        self.assertEqual((bracket.low, bracket.high), (1, 2))
-        self.assertAlmostEqual(trip, 1.6)
+    def test_known_offsets(self):
+        print("offsets of either sign are found within one step")
+        for offset in (3.3e-6, -0.7e-6, 0.05e-6, -9.1e-6):
+            trip = sense.binary_search(amplifier(offset), -12e-6, 12e-6, 8)
+            self.assertAlmostEqual(trip, offset, delta=24e-6 / 2 ** 8)
 
-    def test_flip_outside_levels(self):
-        print("a flip outside the levels fails")
+    def test_unequal_offsets_in_both_orders(self):
+        print("a larger offset gives a larger trip, whichever is searched first")
+        for first, second in ((0.4e-6, 2.0e-6), (2.0e-6, 0.4e-6)):
+            trips = [sense.binary_search(amplifier(offset), -3e-6, 3e-6, 7) for offset in (first, second)]
+            self.assertEqual(trips[0] < trips[1], first < second)
+
+    def test_factor_of_two(self):
+        print("the trip follows the meter, so a mirror gain of 2 halves the set level")
+        trip = sense.binary_search(amplifier(4e-6, gain=2.0), 0, 8e-6, 10)
+        self.assertAlmostEqual(trip, 4e-6, delta=0.02e-6)
+
+    def test_flip_outside_span(self):
+        print("a flip outside the span fails")
         with self.assertRaises(WaveError):
-            sense.narrow([0, 1, 2], [1, 1, 1], [0, 1, 2])
+            sense.binary_search(amplifier(20e-6), -3e-6, 3e-6, 6)
         with self.assertRaises(WaveError):
-            sense.narrow([0, 1, 2], [0, 0, 0], [0, 1, 2])
+            sense.binary_search(amplifier(-20e-6), -3e-6, 3e-6, 6)
 
     def test_undecided_output_fails(self):
         print("an output between logic levels fails")
         with self.assertRaises(WaveError):
-            sense.narrow([0, 1, 2], [1, None, 0], [0, 1, 2])
+            sense.binary_search(lambda level: (None, level), -3e-6, 3e-6, 4)
+
+    def test_bad_span(self):
+        print("an empty span or no steps is refused")
+        with self.assertRaises(ValueError):
+            sense.binary_search(amplifier(0), 1e-6, 1e-6, 4)
+        with self.assertRaises(ValueError):
+            sense.binary_search(amplifier(0), 0, 1e-6, 0)
 
 
-class SearchTest(unittest.TestCase):
+def trimmed_amplifier(offset, lsb, half=0.5):
+    """Decision at code (sign, magnitude) with CAL high: the trim moves the
+    offset by magnitude LSBs against the sign's side."""
 
-    def test_known_offsets(self):
-        print("four offsets found within the tolerance, in either order")
-        for offsets in ([3.3e-6, -0.7e-6, 0.05e-6, -9.1e-6], [-9.1e-6, 0.05e-6, -0.7e-6, 3.3e-6]):
-            brackets = [sense.Bracket(-12e-6, 12e-6) for _ in offsets]
-            trips = sense.search(fake_amplifiers(offsets), brackets, sense.RESIDUAL)
-            for offset, trip in zip(offsets, trips):
-                self.assertAlmostEqual(trip, offset, delta=sense.RESIDUAL.tolerance)
+    def decide_at(code):
+        sign = code >> 4
+        magnitude = code & 0xF
+        shift = magnitude * lsb * (-1 if sign else 1)
+        return 1 if 0 < offset + shift else 0
 
-    def test_sign_of_offset(self):
-        print("a positive and a negative offset keep their signs")
-        trips = sense.search(fake_amplifiers([0.4e-6, -0.4e-6]),
-                             [sense.Bracket(-3e-6, 3e-6), sense.Bracket(-3e-6, 3e-6)], sense.RESIDUAL)
-        self.assertGreater(trips[0], 0.3e-6)
-        self.assertLess(trips[1], -0.3e-6)
+    return decide_at
 
-    def test_amplifier_left_out(self):
-        print("an amplifier without a bracket is not searched")
-        trips = sense.search(fake_amplifiers([20e-6, 50e-6]), [sense.Bracket(0, 100e-6), None], sense.MARGIN)
-        self.assertAlmostEqual(trips[0], 20e-6, delta=sense.MARGIN.tolerance)
-        self.assertIsNone(trips[1])
 
-    def test_offset_out_of_range(self):
-        print("an offset beyond the first bracket fails")
+class FollowLogicTest(unittest.TestCase):
+
+    def test_cases_of_the_logic_test(self):
+        print("offsets of 0.95, 5.9, 6.1 and m + 0.9 LSB give the logic test's codes, both signs")
+        for offset, magnitude in ((0.95, 0), (5.9, 5), (6.1, 6), (3.9, 3), (12.9, 12)):
+            code = sense.follow_logic(trimmed_amplifier(offset, 1.0))
+            self.assertEqual(code, sense.trim_code(1, magnitude), f"+{offset} LSB")
+            code = sense.follow_logic(trimmed_amplifier(-offset, 1.0))
+            self.assertEqual(code, sense.trim_code(0, magnitude), f"-{offset} LSB")
+
+    def test_full_scale(self):
+        print("an offset beyond full scale keeps every bit")
+        self.assertEqual(sense.follow_logic(trimmed_amplifier(40.0, 1.0)), sense.trim_code(1, 15))
+
+    def test_undecided(self):
+        print("an undecided read fails")
         with self.assertRaises(WaveError):
-            sense.search(fake_amplifiers([20e-6]), [sense.Bracket(-3e-6, 3e-6)], sense.RESIDUAL)
+            sense.follow_logic(lambda code: None)
 
 
-class StimulusTest(unittest.TestCase):
+def pulse_wave(start, stop, ramp, idle_high=False, supply=1.8, edge=10e-9):
+    """A control pulse after a clock edge, sampled every 5 ps."""
+    time = np.arange(0, 40e-9, 5e-12)
+    rise = np.clip((time - (edge + start - ramp / 2)) / ramp, 0, 1)
+    fall = np.clip((time - (edge + stop - ramp / 2)) / ramp, 0, 1)
+    value = supply * (rise - fall)
+    if idle_high:
+        value = supply - value
+    return time, value
 
-    def test_staircase(self):
-        print("the staircase holds each level for one cycle")
-        text = sense.staircase([1e-6, 2e-6, 3e-6], 30e-9)
-        values = [float(field) for field in text.split()]
-        times, levels = values[0::2], values[1::2]
-        self.assertEqual(levels[0], 1e-6)
-        self.assertEqual(times, sorted(times))
-        change = 30e-9 + sense.PERIOD - sense.LEVEL_CHANGE_BEFORE_EDGE
-        index = min(range(len(times)), key=lambda position: abs(times[position] - change))
-        self.assertAlmostEqual(times[index], change, delta=1e-15)
-        self.assertEqual(levels[index], 2e-6)
-        self.assertEqual(levels[index - 1], 1e-6)
 
-    def test_sources_split_sign(self):
-        print("a negative level is drawn from DLB")
-        lines = sense.source_lines([[-2e-6], [1e-6], [0.0], [0.0]], [0b10011, 0, 0, 0])
-        text = "\\n".join(lines)
-        self.assertIn("irefb0 0 refb0 pwl(0.000000e+00 2.000000e-06 ", text)
-        self.assertIn("iref0 0 ref0 pwl(0.000000e+00 0.000000e+00 ", text)
-        self.assertIn("vforce0_4 f0_4 0 {vdd*1}", text)
-        self.assertIn("vforce0_2 f0_2 0 {vdd*0}", text)
+class EdgesTest(unittest.TestCase):
+
+    def test_known_pulse(self):
+        print("a pulse's crossings and ramps are read back")
+        time, value = pulse_wave(1.5e-9, 3.5e-9, 200e-12)
+        edges = sense.control_edges(time, value, 1.8, 0, 10e-9, 20e-9)
+        self.assertAlmostEqual(edges.start, 1.5e-9, delta=10e-12)
+        self.assertAlmostEqual(edges.stop, 3.5e-9, delta=10e-12)
+        self.assertAlmostEqual(edges.lead, 200e-12, delta=10e-12)
+        self.assertAlmostEqual(edges.trail, 200e-12, delta=10e-12)
+        v1, v2, delay, lead, trail, width, period = edges.pulse()
+        self.assertEqual((v1, v2), (0.0, 1.8))
+        self.assertAlmostEqual(delay, sense.FIRST_EDGE + 1.4e-9, delta=10e-12)
+        self.assertAlmostEqual(width, 1.8e-9, delta=20e-12)
+
+    def test_active_low(self):
+        print("an active-low control falls first and keeps its order of edges")
+        time, value = pulse_wave(1.0e-9, 2.0e-9, 100e-12, idle_high=True)
+        edges = sense.control_edges(time, value, 1.8, 1, 10e-9, 20e-9)
+        self.assertLess(edges.start, edges.stop)
+        self.assertAlmostEqual(edges.start, 1.0e-9, delta=10e-12)
+        self.assertEqual(edges.pulse()[:2], [1.8, 0.0])
+
+    def test_quiet_control(self):
+        print("a control that stays idle replays as a constant")
+        time = np.arange(0, 40e-9, 5e-12)
+        edges = sense.control_edges(time, np.zeros_like(time), 1.8, 0, 10e-9, 20e-9)
+        self.assertIsNone(edges.start)
+        self.assertEqual(edges.pulse()[:2], [0.0, 0.0])
+
+    def test_stuck_control_fails(self):
+        print("a control stuck away from its idle level fails")
+        time = np.arange(0, 40e-9, 5e-12)
+        with self.assertRaises(WaveError):
+            sense.control_edges(time, np.full_like(time, 1.8), 1.8, 0, 10e-9, 20e-9)
+
+    def test_pulse_without_return_fails(self):
+        print("a pulse that does not return within the cycle fails")
+        time, value = pulse_wave(1.0e-9, 30e-9, 100e-12)
+        with self.assertRaises(WaveError):
+            sense.control_edges(time, value, 1.8, 0, 10e-9, 20e-9)
 
 
 if __name__ == "__main__":

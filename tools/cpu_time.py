@@ -9,6 +9,7 @@ import re
 import sys
 
 PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
+COMMAND_PATTERN = re.compile(r"CPU time of the simulations: ([0-9.eE+-]+) s")
 
 
 def bench_times(root):
@@ -16,11 +17,20 @@ def bench_times(root):
     seconds = collections.defaultdict(float)
     runs = collections.Counter()
     missing = collections.Counter()
-    for log in glob.glob(os.path.join(root, "*", "spec", "*", "*", "run.log")):
-        parts = log.split(os.sep)
-        key = (parts[-5], parts[-3])
+    for folder in glob.glob(os.path.join(root, "*", "spec", "*", "*", "")):
+        parts = folder.rstrip(os.sep).split(os.sep)
+        key = (parts[-4], parts[-2])
+        deck_log = os.path.join(folder, "run.log")
+        command_log = os.path.join(folder, "command.log")
+        if os.path.isfile(deck_log):
+            log, pattern = deck_log, PATTERN
+        elif os.path.isfile(command_log):
+            log, pattern = command_log, COMMAND_PATTERN
+        else:
+            missing[key] += 1
+            continue
         with open(log, errors="replace") as handle:
-            found = PATTERN.findall(handle.read())
+            found = pattern.findall(handle.read())
         if found:
             seconds[key] += float(found[-1])
             runs[key] += 1

@@ -1,0 +1,140 @@
+# Vicsa
+
+Vicsa is a 256-bit synchronous SRAM macro in SKY130, organised as 64 words of 4 bits in
+16 rows by 16 columns of 6T cells. It performs one access per 20 ns clock cycle from 1.3 to
+1.95 V and 0 to 85 C. Each of its four sense amplifiers is a Hsu-Ho current-mode amplifier
+with a 5-bit sign-and-magnitude current trim, and a small state machine sets the four trim
+codes from the amplifiers' own decisions after reset. The design target is a read access of
+10 ns at 1.3 V.
+
+This is the first cut: every block is transistors on schematics with estimated wire loads,
+and nothing is drawn yet.
+
+## Block diagram
+
+```
+ CLK   RST_N     A5..A2         A1..A0        D3..D0   WEN  CEN
+  |      |         |              |              |      |    |
+  |      |   +-----v--------------v--------------v------v----v---+
+  +----------> input latches, kit dlxtn, open while CLK is low   |
+  |      |   +-----+--------------+--------------+---------------+
+  |      |   +-----v------+  +----v-------+      |    +--------------------+
+  |      |   | row decode |  | column     |      |    | timing chain       |
+  |      |   | 2 x 2:4,   |  | decode 2:4 |      |    | PRE_N WLEN SEN SAE |
+  |      |   | 16 drivers |  +----+-------+      |    +---------+----------+
+  |      |   +-----+------+       |              |              |
+  |      |     WL0..WL15     SEL0..3, WE0..3     |              |
+  |      |   +-----v--------------v--------------v--------------v-------+
+  |      |   | 4 groups, each 4 columns of 16 cells with precharge,      |
+  |      |   | write driver and mux leg on one pair of data lines,       |
+  |      |   | Hsu-Ho amplifier with 5-bit trim, output latch -> Q[k]    |
+  |      |   +-----+------------------------^------------------^--------+
+  |      |         | Q3..Q0                 | T[k][4:0], CAL   | VBP
+  |      v         v                        |           +------+------+
+  +----> vicsa_cal (SystemVerilog) ---------+           | vicsa_bias  |
+         four searches in parallel  --> READY           +-------------+
+```
+
+Bit k of the word lives in columns 4k to 4k+3. CEN and WEN are active low. While CAL is
+high the core keeps every word line low, selects column 0 of each group and performs a
+dummy read in every cycle.
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads; none comes from an
+extracted layout, and the model is not built yet. A range covers the corners and mismatch
+samples of its run.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Bits read wrong in the pattern, tt | 0 | RESULT_FUNCTION_TT | `signoff run`, bench macro, tt |
+| Bits written and read back | at least 128 | RESULT_BITS_READ | `signoff run`, bench macro |
+| Calibration cycles | at most 40 | RESULT_CAL_CYCLES | `signoff run`, bench macro |
+| Read energy, tt, 1.8 V | at most 11 pJ | RESULT_ENERGY | `signoff run`, bench macro, tt |
+| Read access at 1.3 V | at most 10 ns | RESULT_ACCESS | `signoff run`, bench access |
+| Residual offset after trim | at most 1 uA | RESULT_RESIDUAL | `signoff run`, bench sense, 16 samples a corner |
+| Trim step (LSB) | 0.5 uA planned | RESULT_LSB | `signoff run`, bench sense |
+| Cell read current at 1.3 V | at least 5 uA | RESULT_CELL | `signoff run`, bench cell, 20 samples |
+| Read SNM at 1.3 V | at least 60 mV | RESULT_SNM | `signoff run`, bench snm, 20 samples |
+| Clamp loop gain | at most 0.9 | RESULT_LOOP | `signoff run`, bench sa_loop |
+| Bias start-up | at most 200 ns | RESULT_STARTUP | `signoff run`, bench startup |
+| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | RESULT_STANDBY | `signoff run`, bench standby |
+
+Rows that are missed or not built yet stand in `signoff/pending` with their figure and
+reason. The design failures met so far, and those still open, are described in the Design
+notes, and the faults found in the plan with their fixes in the Design review, both under
+`doc/`.
+
+## Getting started
+
+You need ngspice with d_cosim, Verilator, Icarus Verilog, xschem, the SKY130 PDK under
+`PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, and the sign-off command `signoff`.
+`.ci/run` installs what is missing and runs everything that CI runs.
+
+```
+make sim      # build, then run the macro bench at typical with the logic acting
+make check    # build, then run the logic's search test and the Python tests
+```
+
+`make sim` leaves its logs in `build/sim`. The whole sign-off is `signoff run
+signoff/vicsa.toml`, which takes about CI_MINUTES minutes on 8 cores. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`.
+
+## Operation
+
+Hold RST_N low until the supply is valid. Calibration starts on the clock edge after RST_N
+rises. The logic first waits 12 cycles for the amplifier bias, then decides the sign of each
+amplifier's offset at code 0 and tries bits 3 to 0 in turn, keeping a bit where the decision
+does not flip. CAL then falls, which switches on a half-unit current on the sign side to
+round the residual, and READY rises. Accesses may start once READY is high. The codes are
+kept until the next reset, so a change of temperature or supply after calibration is not
+yet covered (see `signoff/pending`).
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | in | clock, one access per cycle, inputs latched at the rising edge |
+| RST_N | in | active-low reset of the calibration logic |
+| CEN | in | active-low chip enable |
+| WEN | in | active-low write enable |
+| A5..A2 | in | row address |
+| A1..A0 | in | column position within each group |
+| D3..D0 | in | write data |
+| Q3..Q0 | out | read data, held until the next read |
+| READY | out | all four trim codes are final |
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, netlisted by make into `build/` |
+| `spice/` | the levels above the leaf cells, as hand-written SPICE |
+| `rtl/` | the calibration logic |
+| `bench/` | the d_cosim adaptor of the logic |
+| `benches/` | ngspice testbenches, one for each bench that a row names |
+| `vicsa/` | the bench sequences and the measurements that the command benches and post scripts make |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `tests/` | the search test of the logic and the Python tests of the measurements |
+
+## Benches
+
+| Bench | Circuit and method | Prints |
+|---|---|---|
+| macro | core and logic from a 100 ns supply ramp with reset held, calibration, then a write of every row and column position, each followed by a read of the opposite value in the same column, then the complements | cal_cycles, bits_read, bits_wrong, read_energy_pj |
+| access | core and logic, calibration, then both values through the slowest cell | t_access_ns |
+| sense | one slice with its group's idle legs and the bias; see below | offset_raw_ua, residual_ua, lsb_ua, margin_ua |
+| cell | one cell through its mux leg, the real amplifier holding the data lines | iread_ua |
+| snm | one cell's read butterfly with the bitlines at the supply | read_snm_mv |
+| sa_loop | one amplifier while sensing, clamp loop broken at a gate, AC | loop_gain, v_dl, vdsat_margin_mv |
+| startup | vicsa_bias with the four amplifiers' load gates, 10 ns and 100 us ramps | settle_ns |
+| standby | core with the clock stopped after calibration | idd_na |
+| timing, write | timing chain stages; shortest word-line pulse that writes a cell (no row reads them) | |
+
+The sense bench first characterises the corner's control edges in a short run with the
+core's own clock buffer, input latches, timing chain and column decoder. It then keeps one
+ngspice process open through its pipe, so every transient keeps the sample's mismatch, and
+replays those edges from sources, which keeps each read cheap. Each transient is one read
+that starts from the operating point. The bench follows the calibration logic's own search
+over the amplifier's decisions, then holds a code and finds by binary search the current,
+drawn from one data line through an nfet mirror, at which the decision flips. The logic
+itself does not run in this bench; the macro and access benches run it on transistors.
