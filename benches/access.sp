@@ -35,7 +35,7 @@ xcore vdd_core 0 clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 cal
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ready) v(q3) v(q2) v(q1) v(q0) v(vdd_core) i(vcore)
-tran 500p 820n
+tran 1n 760n
 wrdata access.txt v(clk) v(ready) v(q3) v(q2) v(q1) v(q0) v(vdd_core) i(vcore)
 rusage totalcputime
 .endc

@@ -169,8 +169,15 @@ Core benches over their time limit
    With a 50 ps step ceiling the core's transient ran at 50 ps steps
    throughout. ``macro`` at tt had used 23 CPU minutes without finishing its
    2.1 us, and a 60 ns piece of it took 94 s. The core benches now give
-   ``tran`` a 0.5 ns step and let the truncation error set the step, which
-   takes the same piece in 18 s.
+   ``tran`` a 1 ns step and let the truncation error set the step. ngspice
+   also lowers the truncation tolerance to 1 wherever XSPICE devices are
+   present, and its default sparse solver spent 38% of the time in
+   factoring, so every run now uses KLU with ``xtrtol=7``. A 220 ns piece
+   of ``macro`` at tt took 370 s before these options and 55 s after; the
+   options were not compared on a whole run. The first four reads of the
+   pattern, which only read back the word just written, were dropped, and
+   the bench sequences allow 21 cycles for calibration, which the logic
+   finishes in 19 at every corner.
 
 Sense bench too slow for its samples
    The first sense bench simulated four slices with the timing chain,

@@ -18,15 +18,15 @@ class MacroTest(unittest.TestCase):
         self.accesses = pattern.macro_accesses()
 
     def test_clean_pattern(self):
-        print("a clean macro pattern reads 160 bits with none wrong")
+        print("a clean macro pattern reads 144 bits with none wrong")
         table = core_table(self.accesses)
-        self.assertEqual(post.count_bits(table, self.accesses), (160, 0))
+        self.assertEqual(post.count_bits(table, self.accesses), (144, 0))
 
     def test_one_wrong_bit(self):
         print("one flipped bit is counted once, in either bit position")
         for flip in [(3, 0), (17, 3)]:
             table = core_table(self.accesses, flip=flip)
-            self.assertEqual(post.count_bits(table, self.accesses), (160, 1))
+            self.assertEqual(post.count_bits(table, self.accesses), (144, 1))
 
     def test_late_output_is_wrong(self):
         print("an output that settles after the sampling point is counted wrong")

@@ -9,7 +9,7 @@ RAMP_NS = 100.0
 FIRST_EDGE_NS = 120.0
 SETTLE_NS = 2.0
 RESET_EDGES = 2
-CAL_EDGES = 24
+CAL_EDGES = 21
 WORD_BITS = 4
 
 # Inputs that the vector file drives, in its column order
@@ -49,8 +49,8 @@ def macro_accesses():
     """Every row and column position with both values, each write followed by
     a read of the opposite value in the same column where the column holds one.
 
-    The first write into each column position is followed by a read of the
-    same word, because the column holds no opposite value yet.
+    The first write into each column position is followed by the next write,
+    because the column holds no opposite value yet.
     """
     accesses = []
     rows = range(16)
@@ -59,8 +59,6 @@ def macro_accesses():
         accesses.append(Access("write", row, column, macro_data(row)))
         if row >= 4:
             accesses.append(Access("read", row - 4, column, macro_data(row - 4)))
-        else:
-            accesses.append(Access("read", row, column, macro_data(row)))
     for row in range(12, 16):
         accesses.append(Access("read", row, word(row)[1], macro_data(row)))
 

@@ -52,10 +52,10 @@ MARGIN = Mode("margin", edges="read", cal=0)
 
 # Span of each search in amperes, from its start, and its halvings: raw over
 # 48 uA to 0.4 uA, full scale over 32 uA to 0.25 uA (0.02 uA in the LSB),
-# residual over 24 uA to 0.1 uA, margin over 128 uA to 0.5 uA
-SPANS = {"raw": (-24e-6, 24e-6), "full scale": (-4e-6, 28e-6), "residual": (-12e-6, 12e-6),
+# residual over 48 uA to 0.1 uA, margin over 128 uA to 0.5 uA
+SPANS = {"raw": (-24e-6, 24e-6), "full scale": (-4e-6, 28e-6), "residual": (-24e-6, 24e-6),
          "margin": (-5e-6, 123e-6)}
-STEPS = {"raw": 7, "full scale": 7, "residual": 8, "margin": 8}
+STEPS = {"raw": 7, "full scale": 7, "residual": 9, "margin": 8}
 
 
 def follow_logic(decide_at):
@@ -371,16 +371,21 @@ def measure(bench):
         # A trim that moves the trip point the wrong way prints a negative LSB
         lsb = (full - raw) / TRIM_FULL_SCALE
         residual = search(bench, RESIDUAL, edges, code, 0.0)
-        margin = search(bench, MARGIN, edges, code, residual)
+        figures = {
+            "offset_raw_ua": abs(raw) * 1e6,
+            "residual_ua": abs(residual) * 1e6,
+            "lsb_ua": lsb * 1e6,
+            "trim_code": code,
+        }
+
+        # Print the other figures even where the read of a cell never flips
+        try:
+            figures["margin_ua"] = search(bench, MARGIN, edges, code, residual) * 1e6
+        except WaveError as error:
+            print(f"sense: no margin_ua, {error}", file=sys.stderr)
     finally:
         bench.stop()
-    return {
-        "offset_raw_ua": abs(raw) * 1e6,
-        "residual_ua": abs(residual) * 1e6,
-        "lsb_ua": lsb * 1e6,
-        "margin_ua": margin * 1e6,
-        "trim_code": code,
-    }
+    return figures
 
 
 def main():
