@@ -177,7 +177,10 @@ Core benches over their time limit
    options were not compared on a whole run. The first four reads of the
    pattern, which only read back the word just written, were dropped, and
    the bench sequences allow 21 cycles for calibration, which the logic
-   finishes in 19 at every corner.
+   finishes in 19 at every corner. With the 1 ns step ``access`` reads
+   up to 0.26 ns more than with 0.5 ns (4.71 against 4.45 ns at tt, 0 C),
+   because the output's crossing is interpolated over coarser points; the
+   access rows keep more than 3.8 ns of margin where they are measured.
 
 Sense bench too slow for its samples
    The first sense bench simulated four slices with the timing chain,

@@ -42,36 +42,38 @@ dummy read in every cycle.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads; none comes from an
-extracted layout, and the model is not built yet. Each was printed by one `signoff run
-signoff/vicsa.toml` of this revision (bench, corners and samples as named), and a range covers
-the corners and mismatch samples of that run.
+extracted layout, and the model is not built yet. Each was printed by the `signoff run
+signoff/vicsa.toml` that CI made on a clean clone of this revision (bench, corners and samples
+as named), and a range covers the corners and mismatch samples of that run.
 
 | Figure | Limit | Result | Bench and conditions |
 |---|---|---|---|
 | Bits read wrong in the pattern, tt | 0 | 0 | macro, tt, 1.8 V |
-| Bits read wrong, every corner | 0 | 0 at tt, ss_cold and sf_cold; 140 at ff_hot, 86 at fs_hot | macro |
-| Bits written and read back | at least 128 | 160 | macro |
+| Bits read wrong, every corner | 0 | 0 at tt, ss_cold and sf_cold; 92 at ff_hot, 50 at fs_hot | macro |
+| Bits read wrong at 1.2 V (stretch) | 0 | 0 | macro, tt, 1.2 V |
+| Bits written and read back | at least 128 | 144 | macro |
 | Calibration cycles | at most 40 | 19 at every corner | macro |
-| Read energy | at most 11 pJ | 11.34 pJ | macro, tt, 1.8 V |
-| Read access at 1.3 V | at most 10 ns | 3.60 to 6.16 ns; no output edge at ff_hot and fs_hot, 85 C | access, 0 and 85 C |
-| Residual offset after trim | at most 1 uA | 0.04 to 10.7 uA; no value in 34 of 130 runs | sense, 16 samples a corner |
-| Offset before trim (reported) | | 0.13 to 18 uA | sense |
-| Trim step (LSB) | 0.5 uA planned | -0.21 to 1.09 uA | sense |
+| Read energy | at most 11 pJ | 11.53 pJ | macro, tt, 1.8 V |
+| Read access at 1.3 V | at most 10 ns | 3.70 to 6.20 ns; no output edge at ff_hot and fs_hot, 85 C | access, 0 and 85 C |
+| Residual offset after trim | at most 1 uA | 0.04 to 12.6 uA; no value in 1 of 130 runs | sense, 16 samples a corner, 50 at tt and 1.3 V |
+| Offset before trim (reported) | | 0.13 to 18.0 uA | sense |
+| Trim step (LSB) | 0.5 uA planned | -0.21 to 1.21 uA | sense |
 | Cell read current at 1.3 V | at least 5 uA | 11.6 to 18.8 uA | cell, 20 samples, 0 and 85 C |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C |
 | Clamp loop gain | at most 0.9 | 0.383 to 0.447 | sa_loop |
 | Bias start-up | at most 200 ns | 110 to 163 ns | startup |
-| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 24.3 uA | standby |
+| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 24.4 uA | standby |
 
 The macro writes and reads its pattern at tt, ss_cold and sf_cold with the logic's trims
 acting. The hot corners read inverted words, the trims do not yet cancel the offsets, and
-the bias runs in standby; these and the other open items are described in the Design notes
+the bias runs in standby. These and the other open items are described in the Design notes
 under `doc/`, and every missed row stands in `signoff/pending` with its figure and reason.
 The faults found in the plan, with their fixes, are in the Design review.
 
 ![The macro bench at tt: READY after calibration, then the pattern on Q3 to Q0](doc/macro_tt.png)
 
-The plot is drawn by `tools/plot_macro.py` from the macro run at tt of that `signoff run`.
+The plot is drawn by `tools/plot_macro.py` (it needs matplotlib) from the macro table at tt
+of that run.
 
 ## Getting started
 
@@ -85,7 +87,7 @@ make check    # build, then run the logic's search test and the Python tests
 ```
 
 `make sim` leaves its logs in `build/sim`. The whole sign-off is `signoff run
-signoff/vicsa.toml`, which takes about CI_MINUTES minutes on 8 cores. Its last line is the
+signoff/vicsa.toml`, which took 54 minutes on 8 cores in CI. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
