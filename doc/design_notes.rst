@@ -193,4 +193,4 @@ Sense bench too slow for its samples
    process open through its pipe, and does one read a transient with a
    binary search. It follows the calibration logic's search itself, so the
    logic does not run in this bench; ``macro`` and ``access`` run the logic
-   on transistors. A sample takes about 70 s at tt.
+   on transistors. In the CI run a sample took 58 s of CPU on average.
