@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 COSIM := build/cosim/vicsa_cal_cosim.so
 VECTORS := $(foreach bench,macro access standby,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim vectors check check-logic check-python sim clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings clean
 
 all: netlists build/vicsa_sa_cut.spice cosim vectors
 
@@ -36,10 +36,10 @@ cosim: $(COSIM)
 
 # Build the logic for d_cosim. vlnggen names its library after the first .v
 # file, and there is none, so the library comes out as .so and is renamed.
-$(COSIM): rtl/vicsa_cal.sv bench/vicsa_cal_cosim.sv
+$(COSIM): rtl/vicsa_cal.sv benches/cosim/vicsa_cal_cosim.sv
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen ../../rtl/vicsa_cal.sv ../../bench/vicsa_cal_cosim.sv > vlnggen.log 2>&1
+	cd build/cosim && ngspice -b vlnggen ../../rtl/vicsa_cal.sv ../../benches/cosim/vicsa_cal_cosim.sv > vlnggen.log 2>&1
 	@test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
@@ -48,9 +48,59 @@ vectors: $(VECTORS)
 build/bench/%_vectors.txt: vicsa/pattern.py
 	$(PYTHON) -m vicsa.pattern $* $@
 
-# Run the macro at typical, with the logic acting
+# Draw the column slice in Magic. The target shares its name with the
+# layout folder, so it must stay phony.
+.PHONY: layout
+layout: build/layout/vicsa_column.gds
+
+build/layout/vicsa_column.gds: layout/vicsa_slice.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null
+
+# Run the macro at typical, with the logic acting. signoff exits 1 both when a
+# row misses its limit and when a run fails, so its output decides: missed rows
+# are listed, and only a run without figures fails make.
+SIM_OUT ?= build/sim
+
 sim: all
-	signoff sim signoff/vicsa.toml macro --corner tt --samples 0 -j 2 --out build/sim
+	@mkdir -p $(dir $(SIM_OUT))
+	signoff sim signoff/vicsa.toml macro --corner tt --samples 0 -j 2 --out $(SIM_OUT) | tee $(SIM_OUT).log
+	@$(PYTHON) tools/sim_status.py $(SIM_OUT).log macro
+
+# Run benches as configured and again with trtol and every step ceiling halved,
+# then list how far each figure moves. Outside CI. signoff takes no single
+# mismatch sample, so rows with samples run two.
+CONVERGENCE_BENCHES ?= access sense
+CONVERGENCE_CORNERS ?= tt,fs_hot
+CONVERGENCE_SAMPLES ?= 2
+CONVERGENCE_OUT ?= build/convergence
+JOBS ?= 2
+
+convergence: all
+	@mkdir -p $(CONVERGENCE_OUT)
+	signoff sim signoff/vicsa.toml $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) \
+	  --samples $(CONVERGENCE_SAMPLES) -j $(JOBS) --out $(CONVERGENCE_OUT)/configured | tee $(CONVERGENCE_OUT)/configured.log
+	signoff sim signoff/vicsa.toml $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) \
+	  --samples $(CONVERGENCE_SAMPLES) -j $(JOBS) -D trtol=0.5 -D step_scale=0.5 --out $(CONVERGENCE_OUT)/halved \
+	  | tee $(CONVERGENCE_OUT)/halved.log
+	@status=0; $(PYTHON) tools/convergence.py $(CONVERGENCE_OUT)/configured $(CONVERGENCE_OUT)/halved \
+	  > $(CONVERGENCE_OUT)/moves.txt || status=$$?; cat $(CONVERGENCE_OUT)/moves.txt; exit $$status
+
+# Run each block's shortest bench once at the crossed corners of
+# benches/crossings.toml. Outside CI. The corner's temperature is given again
+# with --at, or the access row's own 0 and 85 C would replace it.
+CROSSINGS_BENCHES ?= snm write cell sa_loop startup timing access
+CROSSINGS ?= ss_cold_rc_low:0 ff_hot_rc_high:85 fs_cold:0 sf_hot:85
+CROSSINGS_OUT ?= build/crossings
+
+crossings: all
+	@mkdir -p $(CROSSINGS_OUT)
+	@status=0; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%:*}; temp=$${crossing#*:}; \
+	  echo "== $$corner at $$temp C"; \
+	  signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $$corner --at temp=$$temp \
+	    --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/$$corner | tee $(CROSSINGS_OUT)/$$corner.log; \
+	  $(PYTHON) tools/sim_status.py $(CROSSINGS_OUT)/$$corner.log $(CROSSINGS_BENCHES) || status=1; \
+	done; exit $$status
 
 check: check-logic check-python
 

@@ -1,6 +1,5 @@
 Vicsa read butterfly of one bit cell
 
-.param vdd=1.3
 vsupply vdd 0 {vdd}
 
 * word line and both bitlines held at the supply
@@ -41,4 +40,5 @@ dc vqb 0 $top 5m
 let q = v(xcell.q)
 let qb = v(xcell.qb)
 wrdata butterfly_qb.txt q qb
+rusage totalcputime
 .endc

@@ -1,6 +1,6 @@
 * Vicsa timing, row and column decoders
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/vicsa_timing.sp
 .include $ROOT/spice/vicsa_rowdec.sp
 .include $ROOT/spice/vicsa_coldec.sp
@@ -133,11 +133,12 @@ ra1 A1_SRC A1 2k
 ra0 A0_SRC A0 2k
 
 * Place the blocks
-xtiming CLK CEN WEN CAL PRE_N WLEN SEN SAE WRP VDD VSS vicsa_timing
+xbias VBP VDD VSS vicsa_bias
+xtiming CLK CEN WEN CAL VBP PRE_N WLEN SEN SAE WRP RDEN VDD VSS vicsa_timing
 xrowdec A5 A4 A3 A2 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS vicsa_rowdec
-xcoldec A1 A0 CAL SEN WRP
+xcoldec A1 A0 CAL RDEN WRP
 + SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N WE0 WE1 WE2 WE3
 + VDD VSS vicsa_coldec
 
@@ -198,9 +199,8 @@ csae SAE VSS 10f
 cwrp WRP VSS 5f
 
 .control
-set num_threads=1
-save VDD vdd#branch CLK_PAD PRE_N SEN SAE WLEN WRP SEL0 SEL2 SEL3 WE1 xrowdec.WL5_N
-+ A5 A0 WEN xrowdec.P54_2 xcoldec.COL1 xtiming.WRITE
+save VDD vdd#branch CLK_PAD PRE_N SEN SAE WLEN WRP RDEN SEL0 SEL2 SEL3 WE1 xrowdec.WL5_N
++ A5 A0 WEN xrowdec.P54_2 xcoldec.COL1 xtiming.WRITE xtiming.STROBE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * Use a 20 ps step. With 10 ps ngspice aborted on the clock breakpoint at 49.9 ns.
 tran 20p 90n
@@ -211,8 +211,9 @@ let half = 0.5*v(VDD)[0]
 meas tran clk_read when v(CLK_PAD)=half rise=1 td=5n
 meas tran clk_write when v(CLK_PAD)=half rise=1 td=25n
 meas tran clk_cal when v(CLK_PAD)=half rise=1 td=45n
+meas tran clk_fall_read when v(CLK_PAD)=half fall=1 td=15n
 
-* Time the read
+* Open the read's windows
 meas tran pre_n_up_read when v(PRE_N)=half rise=1 td=5n
 meas tran sen_up_read when v(SEN)=half rise=1 td=5n
 meas tran sel_up_read when v(SEL2)=half rise=1 td=5n
@@ -220,18 +221,23 @@ meas tran wlen_up_read when v(WLEN)=half rise=1 td=5n
 meas tran wl_n_down_read when v(xrowdec.WL5_N)=half fall=1 td=5n
 meas tran wl_up_read when v(WL5)=half rise=1 td=5n
 meas tran sae_up_read when v(SAE)=half rise=1 td=5n
+
+* Close the read's windows
 meas tran wl_down_read when v(WL5)=half fall=1 td=5n
+meas tran sel_down_read when v(SEL2)=half fall=1 td=5n
 meas tran sen_down_read when v(SEN)=half fall=1 td=5n
 meas tran sae_down_read when v(SAE)=half fall=1 td=5n
 meas tran pre_n_down_read when v(PRE_N)=half fall=1 td=5n
 
 * Time the write
 meas tran pre_n_up_write when v(PRE_N)=half rise=1 td=25n
+meas tran sen_up_write when v(SEN)=half rise=1 td=25n
 meas tran wlen_up_write when v(WLEN)=half rise=1 td=25n
 meas tran wl_up_write when v(WL10)=half rise=1 td=25n
 meas tran we_up_write when v(WE1)=half rise=1 td=25n
 meas tran wl_down_write when v(WL10)=half fall=1 td=25n
 meas tran we_down_write when v(WE1)=half fall=1 td=25n
+meas tran sen_down_write when v(SEN)=half fall=1 td=25n
 meas tran pre_n_down_write when v(PRE_N)=half fall=1 td=25n
 meas tran a5_rise when v(A5)=half rise=1
 meas tran p54_up_write when v(xrowdec.P54_2)=half rise=1 td=20n
@@ -239,7 +245,7 @@ meas tran a0_rise when v(A0)=half rise=1
 meas tran col1_up_write when v(xcoldec.COL1)=half rise=1 td=20n
 meas tran wen_fall when v(WEN)=half fall=1
 meas tran write_up when v(xtiming.WRITE)=half rise=1 td=20n
-meas tran sen_peak_write max v(SEN) from=28n to=40n
+meas tran sel_peak_write max v(SEL1) from=28n to=40n
 meas tran sae_peak_write max v(SAE) from=28n to=40n
 
 * Time the calibration cycle
@@ -265,17 +271,20 @@ let t_wl_read = (wl_up_read - clk_read)*1e9
 let t_sae_read = (sae_up_read - clk_read)*1e9
 let t_decode_read = (wl_n_down_read - wlen_up_read)*1e9
 let t_drive_read = (wl_up_read - wl_n_down_read)*1e9
-let sae_after_wl_read = (sae_up_read - wl_up_read)*1e9
-let wl_width_read = (wl_down_read - wl_up_read)*1e9
+let t_wl_fall_read = (wl_down_read - clk_read)*1e9
+let t_sel_fall_read = (sel_down_read - clk_read)*1e9
 let t_sen_fall_read = (sen_down_read - clk_read)*1e9
 let t_sae_fall_read = (sae_down_read - clk_read)*1e9
 let t_pre_n_fall_read = (pre_n_down_read - clk_read)*1e9
+let clk_high_ns = (clk_fall_read - clk_read)*1e9
 let t_pre_n_write = (pre_n_up_write - clk_write)*1e9
+let t_sen_write = (sen_up_write - clk_write)*1e9
 let t_wlen_write = (wlen_up_write - clk_write)*1e9
 let t_wl_write = (wl_up_write - clk_write)*1e9
 let t_we_write = (we_up_write - clk_write)*1e9
 let wl_width_write = (wl_down_write - wl_up_write)*1e9
 let we_width_write = (we_down_write - we_up_write)*1e9
+let t_sen_fall_write = (sen_down_write - clk_write)*1e9
 let t_pre_n_fall_write = (pre_n_down_write - clk_write)*1e9
 let t_predecode_write = (p54_up_write - a5_rise)*1e9
 let t_coldecode_write = (col1_up_write - a0_rise)*1e9
@@ -284,6 +293,45 @@ let t_sen_cal = (sen_up_cal - clk_cal)*1e9
 let t_sel0_cal = (sel0_up_cal - clk_cal)*1e9
 let t_sae_cal = (sae_up_cal - clk_cal)*1e9
 let t_pre_n_fall_cal = (pre_n_down_cal - clk_cal)*1e9
+
+* Space the read's windows around the strobe
+let sae_after_sen = t_sae_read - t_sen_read
+let sae_after_sel = t_sae_read - t_sel_read
+let sae_after_wl = t_sae_read - t_wl_read
+let wl_open_after_sae = t_wl_fall_read - t_sae_read
+let sel_open_after_sae = t_sel_fall_read - t_sae_read
+let sen_open_after_sae = t_sen_fall_read - t_sae_read
+let sae_width = t_sae_fall_read - t_sae_read
+let wl_width_read = t_wl_fall_read - t_wl_read
+
+* Find the last window to close, and check the order
+* In a read SEN, SEL and the word line open before the strobe and stay open
+* through it; every window then closes before precharge returns, and precharge
+* returns while CLK is still high.
+let last_close_ns = t_pre_n_fall_read
+let window_order = 1
+foreach closing t_wl_fall_read t_sel_fall_read t_sen_fall_read t_sae_fall_read
+  if $closing > last_close_ns
+    let last_close_ns = $closing
+  end
+  if $closing >= t_pre_n_fall_read
+    let window_order = 0
+  end
+end
+foreach opening t_sen_read t_sel_read t_wl_read
+  if $opening >= t_sae_read
+    let window_order = 0
+  end
+end
+foreach closing t_wl_fall_read t_sel_fall_read t_sen_fall_read
+  if $closing <= t_sae_read
+    let window_order = 0
+  end
+end
+if last_close_ns >= clk_high_ns
+  let window_order = 0
+end
+let clk_high_left_ns = clk_high_ns - last_close_ns
 
 * Find the highest word line in calibration
 let wl_max_cal = 0
@@ -296,7 +344,7 @@ end
 
 * Find the highest output while idle
 let idle_max = 0
-foreach node PRE_N WLEN SEN SAE WRP WL0 SEL0
+foreach node PRE_N WLEN SEN SAE WRP RDEN WL0 SEL0
   meas tran node_peak max v($node) from=68n to=90n
   if node_peak > idle_max
     let idle_max = node_peak
@@ -305,7 +353,7 @@ end
 
 * Find the highest output while CLK is low
 let low_phase_max = 0
-foreach node PRE_N WLEN SEN SAE WRP
+foreach node PRE_N WLEN SEN SAE WRP RDEN
   meas tran node_peak max v($node) from=0 to=10n
   if node_peak > low_phase_max
     let low_phase_max = node_peak
@@ -333,22 +381,36 @@ echo "t_wl_read = $&t_wl_read"
 echo "t_sae_read = $&t_sae_read"
 echo "t_decode_read = $&t_decode_read"
 echo "t_drive_read = $&t_drive_read"
-echo "sae_after_wl_read = $&sae_after_wl_read"
-echo "wl_width_read = $&wl_width_read"
+echo "t_wl_fall_read = $&t_wl_fall_read"
+echo "t_sel_fall_read = $&t_sel_fall_read"
 echo "t_sen_fall_read = $&t_sen_fall_read"
 echo "t_sae_fall_read = $&t_sae_fall_read"
 echo "t_pre_n_fall_read = $&t_pre_n_fall_read"
+echo "sae_after_sen_ns = $&sae_after_sen"
+echo "sae_after_sel_ns = $&sae_after_sel"
+echo "sae_after_wl_ns = $&sae_after_wl"
+echo "wl_open_after_sae_ns = $&wl_open_after_sae"
+echo "sel_open_after_sae_ns = $&sel_open_after_sae"
+echo "sen_open_after_sae_ns = $&sen_open_after_sae"
+echo "sae_width_ns = $&sae_width"
+echo "wl_width_read_ns = $&wl_width_read"
+echo "clk_high_ns = $&clk_high_ns"
+echo "last_close_ns = $&last_close_ns"
+echo "clk_high_left_ns = $&clk_high_left_ns"
+echo "window_order = $&window_order"
 echo "t_pre_n_write = $&t_pre_n_write"
+echo "t_sen_write = $&t_sen_write"
 echo "t_wlen_write = $&t_wlen_write"
 echo "t_wl_write = $&t_wl_write"
 echo "t_we_write = $&t_we_write"
-echo "wl_width_write = $&wl_width_write"
-echo "we_width_write = $&we_width_write"
+echo "wl_width_write_ns = $&wl_width_write"
+echo "we_width_write_ns = $&we_width_write"
+echo "t_sen_fall_write = $&t_sen_fall_write"
 echo "t_pre_n_fall_write = $&t_pre_n_fall_write"
 echo "t_predecode_write = $&t_predecode_write"
 echo "t_coldecode_write = $&t_coldecode_write"
 echo "t_qualify_write = $&t_qualify_write"
-echo "sen_max_write_v = $&sen_peak_write"
+echo "sel_max_write_v = $&sel_peak_write"
 echo "sae_max_write_v = $&sae_peak_write"
 echo "t_sen_cal = $&t_sen_cal"
 echo "t_sel0_cal = $&t_sel0_cal"
@@ -361,6 +423,7 @@ echo "idle_max_v = $&idle_max"
 echo "low_phase_max_v = $&low_phase_max"
 echo "energy_read_pj = $&energy_read_pj"
 echo "energy_idle_pj = $&energy_idle_pj"
+rusage totalcputime
 .endc
 
 .end

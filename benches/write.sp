@@ -1,7 +1,6 @@
 Vicsa write margin, shortest word-line pulse that flips a cell
 
 .include $ROOT/spice/vicsa_column.sp
-.param vdd=1.3
 .param width=4
 vsupply vdd 0 {vdd}
 
@@ -49,9 +48,10 @@ xcol wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off w
 
 .control
 save v(vdd) v(pre_n) v(xcol.blb) v(xcol.xcell0.q)
+let ceiling = 10e-12 * $step_scale
 
 * check the longest pulse and time the precharge after it
-tran 10p 42n
+tran $&ceiling 42n 0 $&ceiling
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let restored = 0.98 * supply
@@ -73,7 +73,7 @@ repeat 9
   set width = "$&middle"
   alterparam width = $width
   reset
-  tran 10p 42n
+  tran $&ceiling 42n 0 $&ceiling
   meas tran supply find v(vdd) at=1n
   meas tran qone find v(xcol.xcell0.q) at=21n
   meas tran qzero find v(xcol.xcell0.q) at=41n
@@ -84,4 +84,5 @@ repeat 9
   end
 end
 echo "wl_min_ns = $high"
+rusage totalcputime
 .endc

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module vicsa_cal #(
-  parameter int WAIT_CYCLES = 12
+  parameter int WAIT_CYCLES = 8
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -33,7 +33,7 @@ module vicsa_cal #(
   logic [3:0] magnitude_next [4];
 
   // Assert reset at once, release it on the clock
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
@@ -49,9 +49,10 @@ module vicsa_cal #(
   end
 
   // Hold code 0 while the bias settles, then search the four codes together.
-  // Each read uses the code set at its opening edge; its decision is taken at
-  // the next edge.
-  always_ff @(posedge CLK or negedge reset_n) begin
+  // The logic runs on the falling edge: Q of the read that opened at the last
+  // rising edge is valid there, and a new code then has half a cycle to reach
+  // the trim switches before the next read opens.
+  always_ff @(negedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       state      <= WAIT;
       wait_count <= '0;

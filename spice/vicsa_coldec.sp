@@ -1,6 +1,6 @@
 * Vicsa column decoder
 
-.subckt vicsa_coldec A1 A0 CAL SEN WRP
+.subckt vicsa_coldec A1 A0 CAL RDEN WRP
 + SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N WE0 WE1 WE2 WE3
 + VDD VSS
 
@@ -16,20 +16,20 @@ xcol1 CAL A1 A0_N COL1 VDD VSS vicsa_nor3
 xcol2 CAL A1_N A0 COL2 VDD VSS vicsa_nor3
 xcol3 CAL A1_N A0_N COL3 VDD VSS vicsa_nor3
 
-* Gate the selects with SEN
-xselg0 SEN COL0 SEL0_PRE VDD VSS vicsa_nand2
+* Gate the selects with the read enable
+xselg0 RDEN COL0 SEL0_PRE VDD VSS vicsa_nand2
 xseld0 SEL0_PRE SEL0 VDD VSS vicsa_wldrv
 xselm0 SEL0_PRE SEL0_MID VDD VSS vicsa_inv
 xseln0 SEL0_MID SEL0_N VDD VSS vicsa_wldrv
-xselg1 SEN COL1 SEL1_PRE VDD VSS vicsa_nand2
+xselg1 RDEN COL1 SEL1_PRE VDD VSS vicsa_nand2
 xseld1 SEL1_PRE SEL1 VDD VSS vicsa_wldrv
 xselm1 SEL1_PRE SEL1_MID VDD VSS vicsa_inv
 xseln1 SEL1_MID SEL1_N VDD VSS vicsa_wldrv
-xselg2 SEN COL2 SEL2_PRE VDD VSS vicsa_nand2
+xselg2 RDEN COL2 SEL2_PRE VDD VSS vicsa_nand2
 xseld2 SEL2_PRE SEL2 VDD VSS vicsa_wldrv
 xselm2 SEL2_PRE SEL2_MID VDD VSS vicsa_inv
 xseln2 SEL2_MID SEL2_N VDD VSS vicsa_wldrv
-xselg3 SEN COL3 SEL3_PRE VDD VSS vicsa_nand2
+xselg3 RDEN COL3 SEL3_PRE VDD VSS vicsa_nand2
 xseld3 SEL3_PRE SEL3 VDD VSS vicsa_wldrv
 xselm3 SEL3_PRE SEL3_MID VDD VSS vicsa_inv
 xseln3 SEL3_MID SEL3_N VDD VSS vicsa_wldrv

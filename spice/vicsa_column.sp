@@ -25,28 +25,30 @@ xprecharge PRE_N BL BLB VDD vicsa_precharge
 xwdrv WE D BL BLB VDD VSS vicsa_wdrv
 xmux SEL SEL_N BL BLB DL DLB VDD VSS vicsa_muxleg
 
-* Wire loads assume a cell pitch of 5.0 um along the word line and 3.0 um along
-* the bitline, and 0.2 fF/um for a metal line with its neighbours.
+* Wire loads are the drawn column's extracted wiring in an array of mirrored
+* columns (cell pitch 4.46 um along the word line, 3.12 um along the bitline).
+* The drawn slice loses them, so its LVS netlist is this file without its
+* capacitors.
 
-* bitlines, 16 cells and 20 um of periphery
+* bitlines, 16 cells and the periphery
 cbl BL VSS 14f
 cblb BLB VSS 14f
 
-* this column's 5 um share of each word line
-cwl0 WL0 VSS 1f
-cwl1 WL1 VSS 1f
-cwl2 WL2 VSS 1f
-cwl3 WL3 VSS 1f
-cwl4 WL4 VSS 1f
-cwl5 WL5 VSS 1f
-cwl6 WL6 VSS 1f
-cwl7 WL7 VSS 1f
-cwl8 WL8 VSS 1f
-cwl9 WL9 VSS 1f
-cwl10 WL10 VSS 1f
-cwl11 WL11 VSS 1f
-cwl12 WL12 VSS 1f
-cwl13 WL13 VSS 1f
-cwl14 WL14 VSS 1f
-cwl15 WL15 VSS 1f
+* this column's 4.46 um share of each word line
+cwl0 WL0 VSS 1.6f
+cwl1 WL1 VSS 1.6f
+cwl2 WL2 VSS 1.6f
+cwl3 WL3 VSS 1.6f
+cwl4 WL4 VSS 1.6f
+cwl5 WL5 VSS 1.6f
+cwl6 WL6 VSS 1.6f
+cwl7 WL7 VSS 1.6f
+cwl8 WL8 VSS 1.6f
+cwl9 WL9 VSS 1.6f
+cwl10 WL10 VSS 1.6f
+cwl11 WL11 VSS 1.6f
+cwl12 WL12 VSS 1.6f
+cwl13 WL13 VSS 1.6f
+cwl14 WL14 VSS 1.6f
+cwl15 WL15 VSS 1.6f
 .ends vicsa_column

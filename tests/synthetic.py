@@ -2,31 +2,54 @@
 
 import numpy as np
 
-from vicsa import pattern
+from vicsa import pattern, post
 
 STEP = 20e-12
+STROBE_DELAY = 3e-9
+STROBE_WIDTH = 2e-9
 
 
-def core_table(accesses, supply=1.3, delays=None, ready_edge=22, flip=None, current=None):
+def core_table(accesses, supply=1.3, delays=None, ready_edge=None, flip=None, currents=None,
+               bias=None, codes=(0b00010, 0b10000, 0b01111, 0b11011)):
     """A table as the core benches write it.
 
     Q follows each read, delays[bit] seconds after its clock edge (default
-    5 ns); flip names one (read number, bit) to be read wrong; current(time)
-    gives the supply current (default 0).
+    5 ns); flip names one (read number, bit) to be read wrong; currents maps a
+    supply domain to its current as a function of time (default 0); bias(time)
+    gives V(VBP) (default 0.9 V); codes are the trim codes that T holds from
+    READY on, code 0 before. READY rises at the falling clock edge of cycle
+    ready_edge, and the strobe STROBE_DELAY after every rising edge.
     """
     delays = delays or {}
+    currents = currents or {}
+    if ready_edge is None:
+        ready_edge = pattern.RESET_EDGES + pattern.CAL_EDGES - 1
     stop = pattern.stop_ns(accesses) * 1e-9 + 400e-9
     time = np.arange(0.0, stop, STEP)
-    table = {"time": time, "v(vdd_core)": np.full_like(time, supply)}
+    table = {"time": time}
+    for domain in post.DOMAINS:
+        table[f"v(vdd_{domain})"] = np.full_like(time, supply)
+        current = currents.get(domain)
+        table[f"i(v{domain})"] = -current(time) if current else np.zeros_like(time)
 
     clock = np.zeros_like(time)
+    strobe = np.zeros_like(time)
     for index in range(pattern.last_edge(accesses) + 1):
         edge = pattern.edge_ns(index) * 1e-9
         clock[(time >= edge) & (time < edge + pattern.PERIOD_NS * 0.5e-9)] = supply
+        rise = edge + STROBE_DELAY
+        strobe[(time >= rise) & (time < rise + STROBE_WIDTH)] = supply
     table["v(clk)"] = clock
+    table[post.STROBE] = strobe
+    table[post.BIAS] = bias(time) if bias else np.full_like(time, 0.9)
 
-    ready = np.where(time >= pattern.edge_ns(ready_edge) * 1e-9 + 0.3e-9, supply, 0.0)
+    ready_at = (pattern.edge_ns(ready_edge) + pattern.PERIOD_NS / 2) * 1e-9 + 0.3e-9
+    ready = np.where(time >= ready_at, supply, 0.0)
     table["v(ready)"] = ready
+    for k, code in enumerate(codes):
+        for position, name in enumerate(post.TRIM_BITS[k]):
+            bit = (code >> (4 - position)) & 1
+            table[name] = np.where(time >= ready_at, supply * bit, 0.0)
 
     for bit in range(pattern.WORD_BITS):
         level = np.zeros_like(time)
@@ -37,8 +60,6 @@ def core_table(accesses, supply=1.3, delays=None, ready_edge=22, flip=None, curr
             moment = pattern.edge_ns(index) * 1e-9 + delays.get(bit, 5e-9)
             level[time >= moment] = supply * value
         table[f"v(q{bit})"] = level
-
-    table["i(vcore)"] = -current(time) if current else np.zeros_like(time)
     return table
 
 

@@ -6,7 +6,7 @@ import unittest
 
 import numpy as np
 
-from vicsa.measure import crossings, first_crossing, integral, logic_level, value_at
+from vicsa.measure import crossings, first_crossing, integral, logic_level, sample_mean, value_at
 from vicsa.waves import WaveError, column, read_table
 
 
@@ -39,6 +39,18 @@ class IntegralTest(unittest.TestCase):
         self.assertAlmostEqual(integral(time, time, 0.0, 4.0), 8.0)
         with self.assertRaises(WaveError):
             integral(time, time, -1.0, 4.0)
+
+    def test_sample_mean_of_ringing_current(self):
+        print("a current that alternates point to point averages to its mean over whole steps")
+        time = np.arange(0.0, 200.5, 1.0) + 0.643
+        value = 17.0 + np.where(np.arange(len(time)) % 2 == 0, 48.0, -48.0)
+        self.assertAlmostEqual(sample_mean(time, value, 50.0, 150.0), 17.0, places=9)
+        self.assertAlmostEqual(sample_mean(time, value, 50.3, 149.2), 17.0, places=9)
+        self.assertAlmostEqual(sample_mean(time, 2 * time, 10.0, 20.0), 10.643 + 19.643, places=9)
+        with self.assertRaises(WaveError):
+            sample_mean(time, value, 10.1, 11.5)
+        with self.assertRaises(ValueError):
+            sample_mean(time, value, 20.0, 10.0)
 
     def test_value_outside_span_fails(self):
         print("a value outside the span")

@@ -7,6 +7,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 from tests.synthetic import core_table, write_table
 from vicsa import pattern, post
 from vicsa.waves import WaveError
@@ -18,15 +20,15 @@ class MacroTest(unittest.TestCase):
         self.accesses = pattern.macro_accesses()
 
     def test_clean_pattern(self):
-        print("a clean macro pattern reads 144 bits with none wrong")
+        print("a clean macro pattern reads 128 bits with none wrong")
         table = core_table(self.accesses)
-        self.assertEqual(post.count_bits(table, self.accesses), (144, 0))
+        self.assertEqual(post.count_bits(table, self.accesses), (128, 0))
 
     def test_one_wrong_bit(self):
         print("one flipped bit is counted once, in either bit position")
         for flip in [(3, 0), (17, 3)]:
             table = core_table(self.accesses, flip=flip)
-            self.assertEqual(post.count_bits(table, self.accesses), (144, 1))
+            self.assertEqual(post.count_bits(table, self.accesses), (128, 1))
 
     def test_late_output_is_wrong(self):
         print("an output that settles after the sampling point is counted wrong")
@@ -44,7 +46,7 @@ class MacroTest(unittest.TestCase):
 
     def test_calibration_cycles(self):
         print("calibration cycles count the edges up to READY")
-        for edge, cycles in [(22, 21), (12, 11)]:
+        for edge, cycles in [(18, 18), (12, 12)]:
             table = core_table(self.accesses, ready_edge=edge)
             self.assertEqual(post.calibration_cycles(table), cycles)
 
@@ -55,20 +57,104 @@ class MacroTest(unittest.TestCase):
         with self.assertRaises(WaveError):
             post.calibration_cycles(table)
 
-    def test_read_energy_counts_read_cycles_only(self):
-        print("read energy comes from read cycles alone")
+    def test_ready_after_first_access(self):
+        print("a READY that rises at or after the first access edge fails the bench")
+        first = pattern.RESET_EDGES + pattern.CAL_EDGES
+        post.check_ready_in_time(core_table(self.accesses, ready_edge=first - 1))
+        for edge in (first, first + 2):
+            with self.assertRaises(WaveError):
+                post.check_ready_in_time(core_table(self.accesses, ready_edge=edge))
+
+    def test_read_energy_by_domain(self):
+        print("read energy comes from read cycles alone, domain by domain")
         reads = [pattern.edge_ns(index) * 1e-9 for index, _ in pattern.expected_reads(self.accesses)]
 
-        def current(time):
-            level = 10e-6 + 0 * time
-            for start in reads:
-                window = (time >= start) & (time < start + pattern.PERIOD_NS * 1e-9)
-                level[window] = 100e-6
-            return level
+        def in_reads(amperes, elsewhere=0.0):
+            def current(time):
+                level = elsewhere + 0 * time
+                for start in reads:
+                    level[(time >= start) & (time < start + pattern.PERIOD_NS * 1e-9)] = amperes
+                return level
+            return current
 
-        table = core_table(self.accesses, supply=1.8, current=current)
+        currents = {"bias": lambda time: 10e-6 + 0 * time, "amp": in_reads(100e-6),
+                    "array": in_reads(40e-6, elsewhere=500e-6), "clock": in_reads(5e-6)}
+        table = core_table(self.accesses, supply=1.8, currents=currents)
         energy = post.read_energy(table, self.accesses)
-        self.assertAlmostEqual(energy * 1e12, 1.8 * 100e-6 * 20e-9 * 1e12, delta=0.05)
+        cycle = 1.8 * 20e-9 * 1e12
+        want = {"bias": 10e-6, "amp": 100e-6, "array": 40e-6, "decode": 0.0, "clock": 5e-6}
+        for domain, amperes in want.items():
+            self.assertAlmostEqual(energy[domain] * 1e12, amperes * cycle, delta=0.01)
+        self.assertAlmostEqual(sum(energy.values()) * 1e12, 155e-6 * cycle, delta=0.02)
+
+    def test_read_energy_sign(self):
+        print("a source that takes current in gives negative energy")
+        table = core_table(self.accesses, supply=1.8, currents={"decode": lambda time: -20e-6 + 0 * time})
+        energy = post.read_energy(table, self.accesses)
+        self.assertAlmostEqual(energy["decode"] * 1e12, -20e-6 * 1.8 * 20e-9 * 1e12, delta=0.002)
+
+    def test_missing_domain(self):
+        print("a table without one domain's source gives no energy")
+        table = core_table(self.accesses)
+        del table["i(vclock)"]
+        with self.assertRaises(WaveError):
+            post.read_energy(table, self.accesses)
+
+    def bias_table(self, levels):
+        """A table whose V(VBP) steps to levels[edge] at each clock edge."""
+        def bias(time):
+            value = np.full_like(time, 0.9)
+            for edge, volts in sorted(levels.items()):
+                value[time >= pattern.edge_ns(edge) * 1e-9] = volts
+            return value
+        return core_table(self.accesses, bias=bias)
+
+    def test_bias_at_strobes(self):
+        print("V(VBP) is read at the last five calibration strobes and after writes")
+        after = [index for index, access, previous in self.after_writes()]
+        first = pattern.RESET_EDGES + pattern.CAL_EDGES - 5
+        levels = {edge: 0.7 for edge in range(0, first)}
+        levels.update(dict(zip(range(first, first + 6), [0.900, 0.902, 0.899, 0.901, 0.903, 0.901])))
+        levels.update({edge: 0.901 for edge in range(first + 6, pattern.last_edge(self.accesses) + 1)})
+        levels[after[0]] = 0.905
+        levels[after[0] + 1] = 0.901
+        calibration, after_writes = post.strobe_bias(self.bias_table(levels), self.accesses)
+        self.assertEqual([round(volts, 6) for _, volts in calibration], [0.9, 0.902, 0.899, 0.901, 0.903])
+        self.assertAlmostEqual(calibration[0][0], pattern.edge_ns(first) * 1e-9 + 3e-9, delta=30e-12)
+        self.assertEqual(len(after_writes), len(after))
+        spread, shift = post.bias_figures(calibration, after_writes)
+        self.assertAlmostEqual(spread * 1e3, 4.0, places=6)
+        self.assertAlmostEqual(shift * 1e3, 4.0, places=6)
+
+    def test_worst_shift_in_both_orders(self):
+        print("the shift after writes keeps the larger one, with its sign, in either order")
+        calibration = [(0.0, 1.000)] * 5
+        for shifts, worst in [((0.003, -0.005), -0.005), ((-0.005, 0.003), -0.005),
+                              ((0.005, -0.003), 0.005), ((-0.003, 0.005), 0.005)]:
+            after = [(1.0, 1.0 + shift) for shift in shifts]
+            self.assertAlmostEqual(post.bias_figures(calibration, after)[1], worst, places=9)
+
+    def test_missing_strobe(self):
+        print("a read without its strobe, or no bias trace, gives no figure")
+        table = core_table(self.accesses)
+        index = self.after_writes()[0][0]
+        time = table["time"]
+        edge = pattern.edge_ns(index) * 1e-9
+        table[post.STROBE][(time > edge) & (time < edge + 10e-9)] = 0.0
+        with self.assertRaises(WaveError):
+            post.strobe_bias(table, self.accesses)
+        table = core_table(self.accesses)
+        del table[post.BIAS]
+        with self.assertRaises(WaveError):
+            post.strobe_bias(table, self.accesses)
+
+    def after_writes(self):
+        found, previous = [], None
+        for index, access in pattern.schedule(self.accesses):
+            if access.op == "read" and previous is not None and previous.op == "write":
+                found.append((index, access, previous))
+            previous = access
+        return found
 
 
 class AccessTest(unittest.TestCase):
@@ -83,6 +169,23 @@ class AccessTest(unittest.TestCase):
             table = core_table(self.accesses, delays=delays)
             self.assertAlmostEqual(post.access_time(table, self.accesses, 15), worst, delta=0.05e-9)
 
+    def test_trim_codes(self):
+        print("the trim codes are read bit by bit, T4 first, once READY is high")
+        for codes in [(0b00010, 0b10000, 0b01111, 0b11011), (0b11011, 0b01111, 0b10000, 0b00010)]:
+            table = core_table(self.accesses, codes=codes)
+            self.assertEqual(post.trim_codes(table), list(codes))
+
+    def test_trim_bit_between_levels(self):
+        print("a trim bit between logic levels, or missing, gives no code")
+        table = core_table(self.accesses)
+        table["v(t2_3)"] = table["v(t2_3)"] * 0 + 0.65
+        with self.assertRaises(WaveError):
+            post.trim_codes(table)
+        table = core_table(self.accesses)
+        del table["v(t0_0)"]
+        with self.assertRaises(WaveError):
+            post.trim_codes(table)
+
     def test_output_that_never_moves(self):
         print("an output stuck through a read gives no figure")
         table = core_table(self.accesses)
@@ -94,15 +197,19 @@ class AccessTest(unittest.TestCase):
 class StandbyTest(unittest.TestCase):
 
     def test_mean_current(self):
-        print("standby current is the mean over its window")
+        print("standby current is the mean over its window, domain by domain")
         accesses = pattern.standby_accesses()
         stop = pattern.edge_ns(pattern.last_edge(accesses)) * 1e-9
+        start = stop + pattern.STANDBY_WINDOW_NS[0] * 1e-9
 
         def current(time):
-            return 1e-6 + 400e-9 * (time > stop + 50e-9)
+            return 1e-6 + 400e-9 * (time > start) + 50e-6 * (time < start)
 
-        table = core_table(accesses, current=current)
-        self.assertAlmostEqual(post.standby_current(table, accesses), 1.4e-6, delta=1e-9)
+        table = core_table(accesses, currents={"bias": current, "array": lambda time: 30e-9 + 0 * time})
+        standby = post.standby_current(table, accesses)
+        self.assertAlmostEqual(standby["bias"], 1.4e-6, delta=1e-9)
+        self.assertAlmostEqual(standby["array"], 30e-9, delta=1e-12)
+        self.assertEqual(standby["amp"], 0.0)
 
 
 class CommandTest(unittest.TestCase):
@@ -120,7 +227,35 @@ class CommandTest(unittest.TestCase):
         accesses = pattern.access_accesses()
         result = self.run_post("access", core_table(accesses, delays={1: 6e-9}))
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("t_access_ns = 6.0", result.stdout)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["t_access_ns"]), 6.0, delta=0.05)
+        self.assertIn("trim_code_1 = 16", result.stdout)
+
+    def test_prints_breakdown(self):
+        print("the post command prints the read energy, its domains and the bias figures")
+        accesses = pattern.macro_accesses()
+        currents = {domain: (lambda amperes: lambda time: amperes + 0 * time)(10e-6 * (number + 1))
+                    for number, domain in enumerate(post.DOMAINS)}
+        result = self.run_post("macro", core_table(accesses, supply=1.8, currents=currents))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        self.assertAlmostEqual(float(figures["read_energy_pj"]), 150e-6 * 1.8 * 20e-9 * 1e12, delta=0.01)
+        self.assertAlmostEqual(float(figures["read_energy_decode_pj"]), 40e-6 * 1.8 * 20e-9 * 1e12,
+                               delta=0.005)
+        self.assertEqual(figures["bits_wrong"], "0")
+        self.assertIn("vbp_cal_spread_mv", figures)
+        self.assertIn("calibration strobe at", result.stdout)
+
+    def test_garbled_table_fails(self):
+        print("a garbled table fails the post command")
+        directory = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, directory)
+        with open(os.path.join(directory, "standby.txt"), "w") as handle:
+            handle.write("time v(clk)\n0 0\n1e-9 nan_value\n")
+        result = subprocess.run([sys.executable, "-m", "vicsa.post", "standby", "--dir", directory],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("idd_na", result.stdout)
 
     def test_missing_table_fails(self):
         print("a missing table fails the post command")

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from vicsa import pattern  # noqa: E402
+from vicsa import pattern, post  # noqa: E402
 from vicsa.waves import WaveError, column, read_table  # noqa: E402
 
 
@@ -25,7 +25,7 @@ def main():
     try:
         table = read_table(arguments.table)
         time = column(table, "time") * 1e9
-        supply = column(table, "v(vdd_core)")
+        supply = column(table, post.LEVEL_SUPPLY)
         traces = [column(table, name) for name in ["v(clk)", "v(ready)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]]
     except WaveError as error:
         print(f"plot_macro: {error}", file=sys.stderr)

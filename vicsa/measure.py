@@ -47,6 +47,20 @@ def integral(time, value, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
 
 
+def sample_mean(time, value, start, stop):
+    """Trapezoidal mean of value between the first and last time points
+    inside the window. A source's current can alternate from point to point
+    where trapezoidal integration takes long steps, and only whole steps
+    average it out, so the window is not cut inside a step."""
+    if stop <= start:
+        raise ValueError("the window must end after it starts")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 3:
+        raise WaveError(f"fewer than 3 time points between {start:.4g} and {stop:.4g} s")
+    points, samples = time[inside], value[inside]
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (points[-1] - points[0]))
+
+
 def logic_level(volts, supply):
     """1 above 60% of the supply, 0 below 40%, None between."""
     if volts > 0.6 * supply:

@@ -5,12 +5,21 @@ import os
 from dataclasses import dataclass
 
 PERIOD_NS = 20.0
-RAMP_NS = 100.0
-FIRST_EDGE_NS = 120.0
+RAMP_NS = 20.0
+FIRST_EDGE_NS = 30.0
 SETTLE_NS = 2.0
-RESET_EDGES = 2
-CAL_EDGES = 21
+RESET_EDGES = 1
 WORD_BITS = 4
+
+# The logic runs on falling edges and raises READY at the 15th after reset
+# release (2 to synchronise the release, 8 of bias wait, the sign and four
+# bits), half a cycle before the 15th rising edge, which takes the first
+# access. A logic that takes longer makes the benches fail, never pass late.
+CAL_EDGES = 14
+STOP_AFTER_EDGE_NS = 1.0
+
+# Standby current is averaged over this window after the clock stops
+STANDBY_WINDOW_NS = (50.0, 150.0)
 
 # Inputs that the vector file drives, in its column order
 SIGNALS = ["CLK", "RST_N", "CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
@@ -35,49 +44,44 @@ def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index
 
 
-def word(row):
-    """The word of the macro pattern that lives in a row."""
-    return row, row % WORD_BITS
-
-
 def macro_data(row):
     """Data written into a row first: words alternate within each column."""
     return 0xA if (row // 4) % 2 == 0 else 0x5
 
 
 def macro_accesses():
-    """Every row and column position with both values, each write followed by
-    a read of the opposite value in the same column where the column holds one.
+    """Every row, in its column position row % 4, read once with each value.
+    Each write is followed by a read of the opposite value in the same
+    column, except the first write into each column, whose column holds no
+    opposite value yet.
 
-    The first write into each column position is followed by the next write,
-    because the column holds no opposite value yet.
+    Column position c holds rows c, c + 4, c + 8 and c + 12. The last
+    complements written, those of rows 8 to 11, are read at the end, one
+    read after another.
     """
     accesses = []
-    rows = range(16)
-    for row in rows:
-        _, column = word(row)
+    for row in range(16):
+        column = row % 4
         accesses.append(Access("write", row, column, macro_data(row)))
         if row >= 4:
             accesses.append(Access("read", row - 4, column, macro_data(row - 4)))
-    for row in range(12, 16):
-        accesses.append(Access("read", row, word(row)[1], macro_data(row)))
 
-    complement = {row: macro_data(row) ^ 0xF for row in rows}
-    for row in reversed(rows):
-        _, column = word(row)
-        accesses.append(Access("write", row, column, complement[row]))
-        if row >= 12:
-            accesses.append(Access("read", row - 8, column, macro_data(row - 8)))
-        else:
-            accesses.append(Access("read", row + 4, column, complement[row + 4]))
-    for row in range(4):
-        accesses.append(Access("read", row, word(row)[1], complement[row]))
+    # row written as its complement, row read, and whether that holds its complement
+    steps = [(4, 12, False), (0, 4, True), (12, 0, True), (8, 12, True)]
+    for written, read, complemented in steps:
+        for column in range(4):
+            accesses.append(Access("write", written + column, column, macro_data(written + column) ^ 0xF))
+            data = macro_data(read + column) ^ (0xF if complemented else 0)
+            accesses.append(Access("read", read + column, column, data))
+    for column in range(4):
+        accesses.append(Access("read", 8 + column, column, macro_data(8 + column) ^ 0xF))
     return accesses
 
 
 def access_accesses():
     """Both values written into and read from the slowest cell (row 15,
-    column position 0), each read moving every output."""
+    column position 0), each read of it moving every output. The read of
+    the near row only sets the outputs before the first measured read."""
     slow, near = 15, 14
     return [
         Access("write", slow, 0, 0xF),
@@ -85,8 +89,6 @@ def access_accesses():
         Access("read", near, 0, 0x0),
         Access("read", slow, 0, 0xF),
         Access("write", slow, 0, 0x0),
-        Access("write", near, 0, 0xF),
-        Access("read", near, 0, 0xF),
         Access("read", slow, 0, 0x0),
     ]
 
@@ -121,8 +123,16 @@ def last_edge(accesses):
 
 
 def stop_ns(accesses):
-    """Simulated time that covers every access and its closing edge."""
-    return edge_ns(last_edge(accesses)) + PERIOD_NS / 2
+    """Simulated time that covers every access up to its closing edge."""
+    return edge_ns(last_edge(accesses)) + STOP_AFTER_EDGE_NS
+
+
+def bench_stop_ns(bench):
+    """Simulated time of one bench, the standby window included."""
+    stop = stop_ns(SEQUENCES[bench]())
+    if bench == "standby":
+        stop += STANDBY_WINDOW_NS[1]
+    return stop
 
 
 def levels(access):
@@ -180,7 +190,7 @@ def main():
     os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
     with open(arguments.output, "w") as handle:
         handle.write("\n".join(vector_lines(accesses)) + "\n")
-    print(f"{arguments.output}: {len(accesses)} accesses, stop at {stop_ns(accesses):.0f} ns")
+    print(f"{arguments.output}: {len(accesses)} accesses, stop at {bench_stop_ns(arguments.sequence):.0f} ns")
 
 
 if __name__ == "__main__":

@@ -7,18 +7,46 @@ import sys
 import numpy as np
 
 from vicsa import pattern
-from vicsa.measure import crossings, first_crossing, integral, logic_level, value_at
+from vicsa.measure import crossings, first_crossing, integral, logic_level, sample_mean, value_at
 from vicsa.waves import WaveError, column, read_table
 
 SAMPLE_BEFORE_EDGE_NS = 0.5
-STANDBY_WINDOW_NS = (100.0, 300.0)
 OUTPUTS = ["v(q3)", "v(q2)", "v(q1)", "v(q0)"]
+
+# Supply domains of the core, each fed by its own source vNAME on node vdd_NAME
+DOMAINS = ["bias", "amp", "array", "decode", "clock"]
+LEVEL_SUPPLY = "v(vdd_array)"
+
+# Trim code bits of amplifier k, T4 (the sign) first
+TRIM_BITS = [[f"v(t{k}_{bit})" for bit in range(4, -1, -1)] for k in range(4)]
+
+# Calibration decides the sign and four bits in its last five reads
+CAL_DECISIONS = 5
+STROBE = "v(xcore.sae)"
+BIAS = "v(xcore.vbp)"
+
+
+def supply_level(table):
+    """The core's supply at every time point."""
+    return column(table, LEVEL_SUPPLY)
+
+
+def domain_power(table, domain):
+    """Power delivered by one domain's source, in watts."""
+    volts = column(table, f"v(vdd_{domain})")
+    amperes = column(table, f"i(v{domain})")
+    return -volts * amperes
+
+
+def domain_current(table, domain):
+    """Current delivered by one domain's source, in amperes."""
+    return -column(table, f"i(v{domain})")
 
 
 def read_word(table, moment):
     """The word on Q3..Q0 at one moment; None for a bit at no logic level."""
     time = column(table, "time")
-    supply = value_at(time, column(table, "v(vdd_core)"), moment)
+    supply = value_at(time, supply_level(table), moment)
     bits = [logic_level(value_at(time, column(table, name), moment), supply) for name in OUTPUTS]
     return bits
 
@@ -40,33 +68,71 @@ def count_bits(table, accesses):
     return read, wrong
 
 
+def ready_time(table):
+    """Moment at which READY rises after reset release, in seconds."""
+    time = column(table, "time")
+    supply = float(np.max(supply_level(table)))
+    release = pattern.reset_release_ns() * 1e-9
+    return first_crossing(time, column(table, "v(ready)"), supply / 2, +1, release, time[-1])
+
+
 def calibration_cycles(table):
     """Rising clock edges from reset release until READY rises."""
     time = column(table, "time")
-    supply = float(np.max(column(table, "v(vdd_core)")))
+    supply = float(np.max(supply_level(table)))
     release = pattern.reset_release_ns() * 1e-9
-    ready = first_crossing(time, column(table, "v(ready)"), supply / 2, +1, release, time[-1])
+    ready = ready_time(table)
     edges = crossings(time, column(table, "v(clk)"), supply / 2, +1)
     return int(np.sum((edges > release) & (edges <= ready)))
 
 
-def read_energy(table, accesses):
-    """Mean supply energy of a read cycle, edge to edge, in joules."""
+def check_ready_in_time(table):
+    """Fail where READY rises after the edge of the first access."""
+    first = pattern.edge_ns(pattern.RESET_EDGES + pattern.CAL_EDGES) * 1e-9
+    ready = ready_time(table)
+    if ready >= first:
+        raise WaveError(f"READY rises at {ready * 1e9:.2f} ns, after the first access edge at "
+                        f"{first * 1e9:.2f} ns; the bench allows too few calibration edges")
+
+
+def trim_codes(table):
+    """The four trim codes, each T4..T0 read as a binary number, just before
+    the edge of the first access."""
     time = column(table, "time")
-    power = -column(table, "v(vdd_core)") * column(table, "i(vcore)")
+    moment = (pattern.edge_ns(pattern.RESET_EDGES + pattern.CAL_EDGES) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    supply = value_at(time, supply_level(table), moment)
+    codes = []
+    for k, names in enumerate(TRIM_BITS):
+        code = 0
+        for name in names:
+            bit = logic_level(value_at(time, column(table, name), moment), supply)
+            if bit is None:
+                raise WaveError(f"{name} sits between logic levels at {moment * 1e9:.2f} ns")
+            code = 2 * code + bit
+        codes.append(code)
+    return codes
+
+
+def read_energy(table, accesses):
+    """Mean energy of a read cycle, edge to edge, by supply domain, in joules."""
+    time = column(table, "time")
     reads = pattern.expected_reads(accesses)
     if not reads:
         raise WaveError("the pattern holds no read")
-    energy = [integral(time, power, pattern.edge_ns(index) * 1e-9, pattern.edge_ns(index + 1) * 1e-9)
-              for index, _ in reads]
-    return float(np.mean(energy))
+    energy = {}
+    for domain in DOMAINS:
+        power = domain_power(table, domain)
+        cycles = [integral(time, power, pattern.edge_ns(index) * 1e-9, pattern.edge_ns(index + 1) * 1e-9)
+                  for index, _ in reads]
+        energy[domain] = float(np.mean(cycles))
+    return energy
 
 
 def access_time(table, accesses, row):
     """Worst clock-to-output delay over the reads of one row whose word
     differs from the word read before it, in seconds."""
     time = column(table, "time")
-    supply = float(np.max(column(table, "v(vdd_core)")))
+    supply = float(np.max(supply_level(table)))
     schedule = pattern.schedule(accesses)
     worst, measured, previous = None, 0, None
     for index, access in schedule:
@@ -94,28 +160,97 @@ def access_time(table, accesses, row):
 
 
 def standby_current(table, accesses):
-    """Mean supply current over the standby window after the clock stops, in amperes."""
+    """Mean current over the standby window after the clock stops, by supply
+    domain, in amperes."""
     time = column(table, "time")
     stop = pattern.edge_ns(pattern.last_edge(accesses)) * 1e-9
-    start, end = (stop + moment * 1e-9 for moment in STANDBY_WINDOW_NS)
-    current = -column(table, "i(vcore)")
-    return integral(time, current, start, end) / (end - start)
+    start, end = (stop + moment * 1e-9 for moment in pattern.STANDBY_WINDOW_NS)
+    return {domain: sample_mean(time, domain_current(table, domain), start, end) for domain in DOMAINS}
+
+
+def strobe_bias(table, accesses):
+    """V(VBP) at each strobe that matters.
+
+    Returns the calibration's deciding strobes and the strobes of reads that
+    follow a write, each as a list of (time, volts).
+    """
+    time = column(table, "time")
+    supply = float(np.max(supply_level(table)))
+    strobes = crossings(time, column(table, STROBE), supply / 2, +1)
+    bias = column(table, BIAS)
+
+    # the last reads before READY
+    release = pattern.reset_release_ns() * 1e-9
+    ready = ready_time(table)
+    during = strobes[(strobes > release) & (strobes < ready)]
+    if len(during) < CAL_DECISIONS:
+        raise WaveError(f"{len(during)} strobes between reset release and READY, "
+                        f"{CAL_DECISIONS} expected")
+    calibration = [(moment, value_at(time, bias, moment)) for moment in during[-CAL_DECISIONS:]]
+
+    # reads right after a write
+    after_writes = []
+    previous = None
+    for index, access in pattern.schedule(accesses):
+        if access.op == "read" and previous == "write":
+            start, end = pattern.edge_ns(index) * 1e-9, pattern.edge_ns(index + 1) * 1e-9
+            inside = strobes[(strobes > start) & (strobes < end)]
+            if len(inside) != 1:
+                raise WaveError(f"{len(inside)} strobes in the read at edge {index}, 1 expected")
+            after_writes.append((inside[0], value_at(time, bias, inside[0])))
+        previous = access.op
+    if not after_writes:
+        raise WaveError("the pattern holds no read right after a write")
+    return calibration, after_writes
+
+
+def bias_figures(calibration, after_writes):
+    """Spread of V(VBP) over the calibration's decisions, and the largest
+    shift of a read after writes from their mean, both signed in volts."""
+    decided = np.array([volts for _, volts in calibration])
+    reference = float(np.mean(decided))
+    shifts = [volts - reference for _, volts in after_writes]
+    worst = max(shifts, key=abs)
+    return float(np.max(decided) - np.min(decided)), float(worst)
 
 
 def report(bench, directory):
     """Print the figures of one bench run."""
     table = read_table(os.path.join(directory, f"{bench}.txt"))
     accesses = pattern.SEQUENCES[bench]()
+    check_ready_in_time(table)
     if bench == "macro":
         read, wrong = count_bits(table, accesses)
+        energy = read_energy(table, accesses)
+        calibration, after_writes = strobe_bias(table, accesses)
+        spread, shift = bias_figures(calibration, after_writes)
+        codes = trim_codes(table)
+
+        # list every strobe behind the bias figures
+        for label, strobes in [("calibration", calibration), ("read after write", after_writes)]:
+            for moment, volts in strobes:
+                print(f"macro: {label} strobe at {moment * 1e9:.2f} ns, V(VBP) {volts:.5f} V")
+
         print(f"cal_cycles = {calibration_cycles(table)}")
         print(f"bits_read = {read}")
         print(f"bits_wrong = {wrong}")
-        print(f"read_energy_pj = {read_energy(table, accesses) * 1e12:.4f}")
+        print(f"read_energy_pj = {sum(energy.values()) * 1e12:.4f}")
+        for domain in DOMAINS:
+            print(f"read_energy_{domain}_pj = {energy[domain] * 1e12:.4f}")
+        print(f"vbp_cal_spread_mv = {spread * 1e3:.3f}")
+        print(f"vbp_write_shift_mv = {shift * 1e3:.3f}")
+        for k, code in enumerate(codes):
+            print(f"trim_code_{k} = {code}")
     elif bench == "access":
+        codes = trim_codes(table)
         print(f"t_access_ns = {access_time(table, accesses, 15) * 1e9:.4f}")
+        for k, code in enumerate(codes):
+            print(f"trim_code_{k} = {code}")
     elif bench == "standby":
-        print(f"idd_na = {standby_current(table, accesses) * 1e9:.3f}")
+        current = standby_current(table, accesses)
+        print(f"idd_na = {sum(current.values()) * 1e9:.3f}")
+        for domain in DOMAINS:
+            print(f"idd_{domain}_na = {current[domain] * 1e9:.3f}")
     else:
         raise ValueError(f"no figures are defined for bench {bench}")
 

@@ -16,6 +16,6 @@ xlatch_cen cen clkb 0 0 vdd_amp vdd_amp cen_l sky130_fd_sc_hd__dlxtn_1
 xlatch_wen wen clkb 0 0 vdd_amp vdd_amp wen_l sky130_fd_sc_hd__dlxtn_1
 xlatch_cal timing_cal clkb 0 0 vdd_amp vdd_amp cal_l sky130_fd_sc_hd__dlxtn_1
 xlatch_col col clkb 0 0 vdd_amp vdd_amp col_l sky130_fd_sc_hd__dlxtn_1
-xtiming clkb cen_l wen_l cal_l pre_n wlen sen sae wrp vdd_amp 0 vicsa_timing
-xcolumns col_l col_l cal_l sen wrp sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
+xtiming clkb cen_l wen_l cal_l vbp pre_n wlen sen sae wrp rden vdd_amp 0 vicsa_timing
+xcolumns col_l col_l cal_l rden wrp sel0 sel1 sel2 sel3 sel0_n sel1_n sel2_n sel3_n
 + we0 we1 we2 we3 vdd_amp 0 vicsa_coldec

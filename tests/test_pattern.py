@@ -1,0 +1,93 @@
+"""Bench sequences"""
+
+import unittest
+
+from vicsa import pattern
+
+
+def replay(accesses):
+    """Read and write the sequence into a memory of words, returning each
+    read with the word that the memory holds."""
+    memory, reads = {}, []
+    for access in accesses:
+        if access.op == "write":
+            memory[access.address] = access.data
+        elif access.op == "read":
+            reads.append((access, memory.get(access.address)))
+    return reads
+
+
+class MacroSequenceTest(unittest.TestCase):
+
+    def setUp(self):
+        self.accesses = pattern.macro_accesses()
+
+    def test_reads_what_was_written(self):
+        print("every read of the macro expects the word that the memory holds")
+        for access, held in replay(self.accesses):
+            self.assertEqual(access.data, held, access)
+
+    def test_every_row_with_both_values(self):
+        print("every row is read once with its word and once with the complement")
+        seen = [(access.row, access.column, access.data) for access, _ in replay(self.accesses)]
+        self.assertEqual(len(seen), len(set(seen)))
+        self.assertEqual(len(seen) * pattern.WORD_BITS, 128)
+        for row in range(16):
+            values = {data for read_row, column, data in seen if read_row == row}
+            self.assertEqual(values, {pattern.macro_data(row), pattern.macro_data(row) ^ 0xF}, row)
+            self.assertTrue(all(column == row % 4 for read_row, column, _ in seen if read_row == row))
+
+    def test_write_then_opposite_read(self):
+        print("each write but the first into a column is followed by a read of the opposite word there")
+        first = set()
+        for access, after in zip(self.accesses, self.accesses[1:] + [None]):
+            if access.op != "write":
+                continue
+            if access.column not in first:
+                first.add(access.column)
+                self.assertEqual(after.op, "write")
+                continue
+            self.assertEqual(after.op, "read", access)
+            self.assertEqual(after.column, access.column)
+            self.assertEqual(after.data, access.data ^ 0xF)
+
+    def test_length(self):
+        print("the macro pattern is 32 writes and 32 reads")
+        operations = [access.op for access in self.accesses]
+        self.assertEqual((operations.count("write"), operations.count("read")), (32, 32))
+
+
+class AccessSequenceTest(unittest.TestCase):
+
+    def test_reads_of_slowest_cell_move_every_output(self):
+        print("each read of row 15 but the first follows a read of the complement")
+        reads = [access for access, _ in replay(pattern.access_accesses())]
+        for access, held in replay(pattern.access_accesses()):
+            self.assertEqual(access.data, held)
+        slow = [index for index, access in enumerate(reads) if access.row == 15]
+        self.assertEqual(len(slow), 2)
+        for index in slow:
+            self.assertGreater(index, 0)
+            self.assertEqual(reads[index].data ^ reads[index - 1].data, 0xF)
+        self.assertEqual({reads[index].data for index in slow}, {0x0, 0xF})
+
+
+class ScheduleTest(unittest.TestCase):
+
+    def test_vectors_follow_the_schedule(self):
+        print("the vector file holds one rising clock edge per cycle and releases reset once")
+        accesses = pattern.access_accesses()
+        lines = pattern.vector_lines(accesses)
+        self.assertEqual(lines[0].split()[1:], pattern.SIGNALS)
+        clock = [int(line.split()[1][0]) for line in lines[1:]]
+        rises = sum(1 for before, now in zip(clock, clock[1:]) if now > before) + clock[0]
+        self.assertEqual(rises, pattern.last_edge(accesses) + 1)
+        reset = [int(line.split()[2][0]) for line in lines[1:]]
+        self.assertEqual(reset.count(1) > 0 and reset.index(1) > 0, True)
+        self.assertEqual(sorted(reset), reset)
+        self.assertLess(pattern.reset_release_ns(), pattern.edge_ns(pattern.RESET_EDGES))
+        self.assertGreater(pattern.reset_release_ns(), pattern.edge_ns(pattern.RESET_EDGES - 1))
+
+
+if __name__ == "__main__":
+    unittest.main()
