@@ -1,14 +1,13 @@
 Vicsa bit-cell read current through the column mux
 
 .include $ROOT/spice/vicsa_column.sp
-.param vdd=1.3
 vsupply vdd 0 {vdd}
 
-* The amplifier holds the data lines at its clamp level, with its loads on
-* the bias, foot on, strobe off and code 0, as in a calibration read. The
-* meters between it and the column read the current that each line draws.
-xbias vbp vdd 0 vicsa_bias
-xamp dl_amp dlb_amp vbp vdd 0 vdd 0 0 0 0 0 out vdd 0 vicsa_sa
+* The amplifier holds the data lines at its clamp level, enabled with the
+* strobe off and code 0, as in a calibration read. The meters between it and
+* the column read the current that each line draws.
+xbias vbp vcg vdd 0 vicsa_bias
+xamp dl_amp dlb_amp vbp vcg vdd 0 vdd 0 0 0 0 0 out vdd 0 vicsa_sa
 vmdl dl_amp dl 0
 vmdlb dlb_amp dlb 0
 
@@ -30,6 +29,14 @@ rd d 0 200
 xcol wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off pre_n we d sel sel_n dl dlb vdd 0 vicsa_column
 
+* A second mux leg, selected, with its data line held at the read's clamp
+* level and twice the cell current drawn from its bitline
+vtestsel test_sel 0 {vdd}
+vtestdl test_dl 0 0
+itest test_bl 0 0
+xlegtest test_sel 0 test_bl test_blb test_dl test_dl vdd 0 vicsa_muxleg
+rtestblb test_blb test_dl 1meg
+
 * Row 0 holds a 1, so it draws from BLB. Every other row holds a 0 and leaks
 * from BL, against the signal.
 .ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
@@ -48,12 +55,19 @@ xcol wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off w
 .ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
 .ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
 .ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+.ic v(xamp.lq)=0 v(xamp.lqb)={vdd}
 
 .control
-save i(vmdl) i(vmdlb) v(dlb) v(xcol.blb) v(xcol.xcell0.q)
-tran 10p 6n
+save i(vmdl) i(vmdlb) v(dlb) v(xcol.blb) v(xcol.xcell0.q) v(test_dl) v(test_bl) @m.xamp.xmcr.msky130_fd_pr__pfet_01v8_lvt[id]
 
-* take the settled currents 3 ns after the word line
+* Run with a 10 ps step ceiling times step_scale
+let ceiling = 10p * $step_scale
+tran $&ceiling 6n 0 $&ceiling
+
+* The idle branch before the column is selected, then the settled read 3 ns
+* after the word line; the cell draws from DLB, so MCR carries the read side
+meas tran iidle find @m.xamp.xmcr.msky130_fd_pr__pfet_01v8_lvt[id] at=0.9n
+meas tran iside avg @m.xamp.xmcr.msky130_fd_pr__pfet_01v8_lvt[id] from=5n to=6n
 meas tran idl avg i(vmdl) from=5n to=6n
 meas tran idlb avg i(vmdlb) from=5n to=6n
 meas tran vdlb avg v(dlb) from=5n to=6n
@@ -61,8 +75,23 @@ meas tran vblb avg v(xcol.blb) from=5n to=6n
 meas tran qend find v(xcol.xcell0.q) at=6n
 let iread = 1e6 * (idlb - idl)
 let clamp = 1000 * vdlb
-let mux_drop = 1000 * (vdlb - vblb)
+let i_idle = 1e6 * abs(iidle)
+let i_read_side = 1e6 * abs(iside)
+let idle_ratio = i_idle / iread
+let read_fraction = i_read_side / i_idle
 echo "iread_ua = $&iread"
-echo "mux_drop_mv = $&mux_drop"
 echo "clamp_mv = $&clamp"
+echo "i_idle_ua = $&i_idle"
+echo "i_read_side_ua = $&i_read_side"
+echo "idle_ratio = $&idle_ratio"
+echo "read_fraction = $&read_fraction"
+
+* The mux leg's drop at twice this cell current, at the clamp level
+let itwice = 2e-6 * iread
+alter vtestdl dc = $&vdlb
+alter itest dc = $&itwice
+op
+let mux_drop = 1000 * (v(test_dl) - v(test_bl))
+echo "mux_drop_mv = $&mux_drop"
+rusage totalcputime
 .endc

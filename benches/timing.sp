@@ -91,11 +91,14 @@ xp2 VDD PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xp3 VDD PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends precharge_load
 
-* Load SEN with a 4 um foot switch and SAE with two 1 um latch gates (estimate)
-.subckt amplifier_load SEN SAE VSS
-xfoot VSS SEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatch1 VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch2 VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Load SEN with the amplifier's enable inverter and equalizer gates, SAE with its comparator's tail and resets
+.subckt amplifier_load SEN SAE VDD VSS
+xenable_n VSS SEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenable_p VDD SEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xequalize VDD SEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xequalize_x VDD SEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstrobe_n VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstrobe_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends amplifier_load
 
 * Feed the supply
@@ -133,7 +136,7 @@ ra1 A1_SRC A1 2k
 ra0 A0_SRC A0 2k
 
 * Place the blocks
-xbias VBP VDD VSS vicsa_bias
+xbias VBP VCG VDD VSS vicsa_bias
 xtiming CLK CEN WEN CAL VBP PRE_N WLEN SEN SAE WRP RDEN VDD VSS vicsa_timing
 xrowdec A5 A4 A3 A2 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -187,10 +190,10 @@ xpre12 PRE_N VDD precharge_load
 xpre13 PRE_N VDD precharge_load
 xpre14 PRE_N VDD precharge_load
 xpre15 PRE_N VDD precharge_load
-xamp0 SEN SAE VSS amplifier_load
-xamp1 SEN SAE VSS amplifier_load
-xamp2 SEN SAE VSS amplifier_load
-xamp3 SEN SAE VSS amplifier_load
+xamp0 SEN SAE VDD VSS amplifier_load
+xamp1 SEN SAE VDD VSS amplifier_load
+xamp2 SEN SAE VDD VSS amplifier_load
+xamp3 SEN SAE VDD VSS amplifier_load
 
 * Add wires across the array (64 um at 0.15 fF/um) and inside the core
 cpre_n PRE_N VSS 10f
@@ -199,7 +202,7 @@ csae SAE VSS 10f
 cwrp WRP VSS 5f
 
 .control
-save VDD vdd#branch CLK_PAD PRE_N SEN SAE WLEN WRP RDEN SEL0 SEL2 SEL3 WE1 xrowdec.WL5_N
+save VDD vdd#branch CLK_PAD PRE_N SEN SAE WLEN WRP RDEN SEL0 SEL1 SEL2 SEL3 WE1 xrowdec.WL5_N
 + A5 A0 WEN xrowdec.P54_2 xcoldec.COL1 xtiming.WRITE xtiming.STROBE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * Use a 20 ps step. With 10 ps ngspice aborted on the clock breakpoint at 49.9 ns.

@@ -19,43 +19,54 @@ def amplifier(offset, gain=1.02):
     return decide
 
 
-class BinarySearchTest(unittest.TestCase):
+class BracketSearchTest(unittest.TestCase):
 
     def test_known_offsets(self):
-        print("offsets of either sign are found within one step")
+        print("offsets of either sign are found within the resolution")
         for offset in (3.3e-6, -0.7e-6, 0.05e-6, -9.1e-6):
-            trip = sense.binary_search(amplifier(offset), -12e-6, 12e-6, 8)
-            self.assertAlmostEqual(trip, offset, delta=24e-6 / 2 ** 8)
+            trip = sense.bracket_search(amplifier(offset), 0.0, 0.4e-6, 0.02e-6, 100e-6)
+            self.assertAlmostEqual(trip, offset, delta=0.03e-6)
 
     def test_unequal_offsets_in_both_orders(self):
         print("a larger offset gives a larger trip, whichever is searched first")
         for first, second in ((0.4e-6, 2.0e-6), (2.0e-6, 0.4e-6)):
-            trips = [sense.binary_search(amplifier(offset), -3e-6, 3e-6, 7) for offset in (first, second)]
+            trips = [sense.bracket_search(amplifier(offset), 0.0, 0.4e-6, 0.02e-6, 100e-6)
+                     for offset in (first, second)]
             self.assertEqual(trips[0] < trips[1], first < second)
 
     def test_factor_of_two(self):
         print("the trip follows the meter, so a mirror gain of 2 halves the set level")
-        trip = sense.binary_search(amplifier(4e-6, gain=2.0), 0, 8e-6, 10)
-        self.assertAlmostEqual(trip, 4e-6, delta=0.02e-6)
+        decide = amplifier(4e-6, gain=2.0)
+        trip = sense.bracket_search(decide, 0.0, 0.4e-6, 0.01e-6, 100e-6)
+        self.assertAlmostEqual(trip, 4e-6, delta=0.03e-6)
 
-    def test_flip_outside_span(self):
-        print("a flip outside the span fails")
+    def test_guess_on_either_side(self):
+        print("a guess above or below the flip finds the same trip")
+        above = sense.bracket_search(amplifier(1.5e-6), 5e-6, 0.4e-6, 0.02e-6, 100e-6)
+        below = sense.bracket_search(amplifier(1.5e-6), -5e-6, 0.4e-6, 0.02e-6, 100e-6)
+        self.assertAlmostEqual(above, 1.5e-6, delta=0.03e-6)
+        self.assertAlmostEqual(below, 1.5e-6, delta=0.03e-6)
+
+    def test_flip_outside_limit(self):
+        print("a flip beyond the limit fails, on either side")
         with self.assertRaises(WaveError):
-            sense.binary_search(amplifier(20e-6), -3e-6, 3e-6, 6)
+            sense.bracket_search(amplifier(200e-6), 0.0, 0.4e-6, 0.02e-6, 100e-6)
         with self.assertRaises(WaveError):
-            sense.binary_search(amplifier(-20e-6), -3e-6, 3e-6, 6)
+            sense.bracket_search(amplifier(-200e-6), 0.0, 0.4e-6, 0.02e-6, 100e-6)
 
     def test_undecided_output_fails(self):
         print("an output between logic levels fails")
         with self.assertRaises(WaveError):
-            sense.binary_search(lambda level: (None, level), -3e-6, 3e-6, 4)
+            sense.bracket_search(lambda level: (None, level), 0.0, 0.4e-6, 0.02e-6, 100e-6)
 
-    def test_bad_span(self):
-        print("an empty span or no steps is refused")
+    def test_bad_steps(self):
+        print("a step, resolution or limit that is not positive is refused")
         with self.assertRaises(ValueError):
-            sense.binary_search(amplifier(0), 1e-6, 1e-6, 4)
+            sense.bracket_search(amplifier(0), 0.0, 0.0, 0.02e-6, 100e-6)
         with self.assertRaises(ValueError):
-            sense.binary_search(amplifier(0), 0, 1e-6, 0)
+            sense.bracket_search(amplifier(0), 0.0, 0.4e-6, 0.0, 100e-6)
+        with self.assertRaises(ValueError):
+            sense.bracket_search(amplifier(0), 0.0, 0.4e-6, 0.02e-6, -1.0)
 
 
 def trimmed_amplifier(offset, lsb, half=0.5):
@@ -112,7 +123,7 @@ class EdgesTest(unittest.TestCase):
         self.assertAlmostEqual(edges.stop, 3.5e-9, delta=10e-12)
         self.assertAlmostEqual(edges.lead, 200e-12, delta=10e-12)
         self.assertAlmostEqual(edges.trail, 200e-12, delta=10e-12)
-        v1, v2, delay, lead, trail, width, period = edges.pulse()
+        v1, v2, delay, lead, trail, width, period = edges.pulse(sense.FIRST_EDGE)
         self.assertEqual((v1, v2), (0.0, 1.8))
         self.assertAlmostEqual(delay, sense.FIRST_EDGE + 1.4e-9, delta=10e-12)
         self.assertAlmostEqual(width, 1.8e-9, delta=20e-12)
@@ -123,14 +134,14 @@ class EdgesTest(unittest.TestCase):
         edges = sense.control_edges(time, value, 1.8, 1, 10e-9, 20e-9)
         self.assertLess(edges.start, edges.stop)
         self.assertAlmostEqual(edges.start, 1.0e-9, delta=10e-12)
-        self.assertEqual(edges.pulse()[:2], [1.8, 0.0])
+        self.assertEqual(edges.pulse(sense.FIRST_EDGE)[:2], [1.8, 0.0])
 
     def test_quiet_control(self):
         print("a control that stays idle replays as a constant")
         time = np.arange(0, 40e-9, 5e-12)
         edges = sense.control_edges(time, np.zeros_like(time), 1.8, 0, 10e-9, 20e-9)
         self.assertIsNone(edges.start)
-        self.assertEqual(edges.pulse()[:2], [0.0, 0.0])
+        self.assertEqual(edges.pulse(sense.FIRST_EDGE)[:2], [0.0, 0.0])
 
     def test_stuck_control_fails(self):
         print("a control stuck away from its idle level fails")

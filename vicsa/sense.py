@@ -5,15 +5,33 @@ import os
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from vicsa.measure import crossings, first_crossing, logic_level, value_at
 from vicsa.waves import WaveError, column, read_table
 
 PERIOD = 20e-9
-FIRST_EDGE = 10e-9
-SAMPLE_BEFORE_EDGE = 0.5e-9
+FIRST_EDGE = 6e-9
+CHARACTERISED = 12e-9
 TRIM_FULL_SCALE = 15
+LATE_STROBE = 0.5e-9
+
+# A read whose code changes starts its transient half a cycle before the
+# clock's rising edge, where the logic switches the code; a read that holds
+# its code starts just before the edge.
+SWITCH_TIME = 0.2e-9
+SWITCH_EDGE = SWITCH_TIME + PERIOD / 2
+HOLD_EDGE = 0.5e-9
+CODE_RAMP = 100e-12
+
+# Time after the strobe at which Q is read. The logic samples Q at the
+# falling edge, 6 ns or more after the strobe at every corner.
+SAMPLE_AFTER = 4e-9
+
+# Step ceiling of every transient, times the configuration's step_scale. At
+# 200 ps the trip point moved by up to 0.08 uA with the time of the read in
+# its transient; at 100 ps and below it did not.
+CEILING = 100e-12
 
 # The controls that the timing chain and column decoder drive, replayed in
 # the main run, with the level each holds between accesses
@@ -30,32 +48,43 @@ LEVELS_FILES = [
 ]
 TIMING_FILE = "benches/include/vicsa_sense_timing.sp"
 
+# Searches: the first step from the guess and the resolution, in amperes.
+# Each expands its step until the decision flips, then halves the bracket.
+SEARCHES = {
+    "raw": (0.4e-6, 0.15e-6),
+    "full scale": (1e-6, 0.15e-6),
+    "residual": (0.25e-6, 0.02e-6),
+    "late strobe": (0.1e-6, 0.02e-6),
+    "margin": (4e-6, 0.3e-6),
+}
+SEARCH_LIMIT = 130e-6
+
+# Nominal LSB and cell current, below and above 1.5 V, that place the first guesses
+NOMINAL_LSB = (0.52e-6, 0.7e-6)
+NOMINAL_CELL = (18e-6, 30e-6)
+
 
 class SimulationError(RuntimeError):
     """ngspice failed or left no table."""
 
 
-@dataclass
+@dataclass(frozen=True)
 class Mode:
     """One kind of read: the edges of a calibration cycle or of a read of
-    row 15, and the amplifier's CAL, which holds the half unit off."""
+    row 15, the amplifier's CAL, which holds the half unit off, and a delay
+    of the strobe beyond its characterised edge."""
 
     name: str
     edges: str = "cal"
     cal: int = 1
+    strobe_delay: float = 0.0
 
 
 RAW = Mode("raw")
 FULL_SCALE = Mode("full scale")
 RESIDUAL = Mode("residual", cal=0)
+LATE = Mode("late strobe", cal=0, strobe_delay=LATE_STROBE)
 MARGIN = Mode("margin", edges="read", cal=0)
-
-# Span of each search in amperes, from its start, and its halvings: raw over
-# 48 uA to 0.4 uA, full scale over 32 uA to 0.25 uA (0.02 uA in the LSB),
-# residual over 48 uA to 0.1 uA, margin over 128 uA to 0.5 uA
-SPANS = {"raw": (-24e-6, 24e-6), "full scale": (-4e-6, 28e-6), "residual": (-24e-6, 24e-6),
-         "margin": (-5e-6, 123e-6)}
-STEPS = {"raw": 7, "full scale": 7, "residual": 9, "margin": 8}
 
 
 def follow_logic(decide_at):
@@ -83,33 +112,61 @@ def trim_code(sign, magnitude):
     return (sign << 4) | magnitude
 
 
-def binary_search(decide, low, high, steps):
+def trim_shift(code, lsb, half=False):
+    """How far a code moves the trip point: a clear sign adds current to DL,
+    which draws the trip up; the half unit rounds on the sign's side."""
+    magnitude = (code & 0xF) + (0.5 if half else 0.0)
+    return magnitude * lsb * (-1 if code >> 4 else 1)
+
+
+def bracket_search(decide, guess, step, resolution, limit):
     """Find the injected current at which the decision turns from 1 to 0.
 
     decide(level) returns (decision, measured current). Drawing more current
-    from DL turns the decision from 1 to 0. The search keeps the highest
-    level that gave 1 and the lowest that gave 0, and returns the mean of the
-    currents measured there. A search that never saw both decisions has its
-    flip outside (low, high), and fails."""
-    if not high > low:
-        raise ValueError("the span must be positive")
-    if steps < 1:
-        raise ValueError("a search takes at least one step")
-    last_one = last_zero = None
-    for _ in range(steps):
-        level = (low + high) / 2
+    from DL turns the decision from 1 to 0. From guess the search steps away,
+    doubling the step, until the decision flips, then halves the bracket down
+    to resolution. It returns the mean of the currents measured at the
+    highest level that gave 1 and the lowest that gave 0. A flip farther than
+    limit from the guess fails."""
+    if not step > 0 or not resolution > 0 or not limit > 0:
+        raise ValueError("step, resolution and limit must be positive")
+
+    def ask(level):
         decision, current = decide(level)
         if decision is None:
-            raise WaveError("an output sat between logic levels at a decision")
-        if decision == 1:
-            low, last_one = level, current
+            raise WaveError(f"an output sat between logic levels at {level * 1e6:+.3f} uA")
+        return decision, current
+
+    # Bracket the flip
+    decision, current = ask(guess)
+    ones, zeros = {}, {}
+    (ones if decision == 1 else zeros)[guess] = current
+    direction = 1 if decision == 1 else -1
+    level = guess
+    while True:
+        level += direction * step
+        if abs(level - guess) > limit:
+            side = "above" if direction > 0 else "below"
+            raise WaveError(f"the decision stayed {decision} out to {level * 1e6:+.3f} uA; "
+                            f"the flip lies {side} the search")
+        flipped, current = ask(level)
+        (ones if flipped == 1 else zeros)[level] = current
+        if flipped != decision:
+            break
+        step *= 2
+
+    # Halve the bracket
+    low, high = max(ones), min(zeros)
+    while high - low > resolution:
+        middle = (low + high) / 2
+        flipped, current = ask(middle)
+        if flipped == 1:
+            low = middle
+            ones[middle] = current
         else:
-            high, last_zero = level, current
-    if last_one is None:
-        raise WaveError(f"the decision was 0 down to {low * 1e6:.3f} uA; the flip lies below the span")
-    if last_zero is None:
-        raise WaveError(f"the decision was 1 up to {high * 1e6:.3f} uA; the flip lies above the span")
-    return (last_one + last_zero) / 2
+            high = middle
+            zeros[middle] = current
+    return (ones[low] + zeros[high]) / 2
 
 
 @dataclass
@@ -126,12 +183,11 @@ class Edges:
     lead: float = 150e-12
     trail: float = 150e-12
 
-    def pulse(self):
-        """ngspice pulse values [v1 v2 td tr tf pw per] for an access at
-        FIRST_EDGE and every PERIOD after it."""
+    def pulse(self, edge):
+        """ngspice pulse values [v1 v2 td tr tf pw per] for an access at edge."""
         if self.start is None:
             return [self.idle, self.idle, 0.0, 100e-12, 100e-12, PERIOD / 2, PERIOD]
-        delay = FIRST_EDGE + self.start - self.lead / 2
+        delay = edge + self.start - self.lead / 2
         width = self.stop - self.start - (self.lead + self.trail) / 2
         if delay <= 0 or width <= 0:
             raise WaveError("a control's pulse does not fit in its cycle")
@@ -168,6 +224,32 @@ def ramp_time(time, value, supply, direction, middle):
     return (after[0] - before[-1]) / 0.6
 
 
+def strobe_after_sen(edges, delay):
+    """The controls of one access with the strobe moved to start delay after
+    SEN. Every edge at or after the strobe moves with it, as the timing
+    closes its windows behind the strobe."""
+    sae, sen = edges["sae"], edges["sen"]
+    if sae.start is None or sen.start is None:
+        raise WaveError("no strobe or no SEN to place it after")
+    shift = sen.start + delay - sae.start
+    moved = {}
+    for name, control in edges.items():
+        if control.start is None:
+            moved[name] = control
+            continue
+        start = control.start + (shift if control.start >= sae.start else 0.0)
+        stop = control.stop + (shift if control.stop >= sae.start else 0.0)
+        moved[name] = replace(control, start=start, stop=stop)
+    return moved
+
+
+def sample_time(edges, edge):
+    """When Q is read: a fixed time after the strobe rises."""
+    if edges["sae"].start is None:
+        raise WaveError("no strobe in the access")
+    return edge + edges["sae"].start + SAMPLE_AFTER
+
+
 class Bench:
     """One sample's runs, in SIGNOFF_DIR, on the header and netlist signoff gives."""
 
@@ -180,7 +262,10 @@ class Bench:
         self.process = None
         self.log = None
         self.count = 0
-        self.mode = None
+        self.replayed = None
+        self.code = 0
+        self.step_scale = 1.0
+        self.vbp_move = None
 
     # ---- decks
 
@@ -192,12 +277,22 @@ class Bench:
     def parameters(self):
         return [f".param period={PERIOD} first_edge={FIRST_EDGE}"]
 
-    def static_sources(self, mode, code, timing=False):
-        """DC sources of the static inputs for one mode and code; the
+    def code_sources(self, before, after):
+        """PWL sources of the trim code, stepping from before to after at the
+        clock's falling edge."""
+        lines = []
+        for bit in range(5):
+            old = self.supply * ((before >> bit) & 1)
+            new = self.supply * ((after >> bit) & 1)
+            lines.append(f"vt{bit} t{bit}_source 0 pwl(0 {old:.6g} {SWITCH_TIME:.6e} {old:.6g} "
+                         f"{SWITCH_TIME + CODE_RAMP:.6e} {new:.6g})")
+        return lines
+
+    def static_sources(self, mode, timing=False):
+        """DC sources of CAL and the row select for one mode; the
         characterising run adds those of the timing's input latches."""
         read = 1 if mode.edges == "read" else 0
         values = {"cal": mode.cal, "row": read}
-        values.update({f"t{bit}": (code >> bit) & 1 for bit in range(5)})
         if timing:
             values.update({"cen": 1 - read, "wen": 1, "timing_cal": 1 - read, "col": 0})
         return [f"v{name} {name}_source 0 dc {self.supply * value:.6g}" for name, value in values.items()]
@@ -213,16 +308,18 @@ class Bench:
     def characterise(self):
         """Edges of every control at this corner, in a calibration cycle and
         in a read of row 15, from the core's timing chain and decoder."""
-        stop = FIRST_EDGE + PERIOD * 1.5
+        stop = FIRST_EDGE + CHARACTERISED
+        ceiling = CEILING * self.step_scale
         saves = " ".join(f"v({name})" for name in CONTROLS)
         lines = ["vicsa sense: control edges"] + self.includes([TIMING_FILE]) + self.parameters()
-        lines += self.static_sources(RAW, 0, timing=True)
+        lines += self.static_sources(RAW, timing=True) + self.code_sources(0, 0)
         lines += ["iref0 0 ref0 dc 0", "irefb0 0 refb0 dc 0"]
         lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {saves}",
-                  f"tran 200p {stop:.6e}", f"wrdata edges_cal.txt {saves}"]
+                  f"tran {ceiling:.6e} {stop:.6e} 0 {ceiling:.6e}", f"wrdata edges_cal.txt {saves}"]
         for name, value in [("vcen", 0), ("vtiming_cal", 0), ("vrow", 1), ("vcal", 0)]:
             lines.append(f"alter {name} dc = {self.supply * value:.6g}")
-        lines += [f"tran 200p {stop:.6e}", f"wrdata edges_read.txt {saves}", ".endc", ".end"]
+        lines += [f"tran {ceiling:.6e} {stop:.6e} 0 {ceiling:.6e}", f"wrdata edges_read.txt {saves}",
+                  "rusage totalcputime", ".endc", ".end"]
         path = self.write("sense_edges.sp", "\n".join(lines) + "\n")
         result = subprocess.run(["ngspice", "-b", path], cwd=self.directory, capture_output=True, text=True)
         with open(os.path.join(self.directory, "sense_edges.log"), "w") as handle:
@@ -235,7 +332,7 @@ class Bench:
             time = column(table, "time")
             edges[kind] = {
                 control: control_edges(time, column(table, f"v({control})"), self.supply, idle,
-                                       FIRST_EDGE, PERIOD)
+                                       FIRST_EDGE, CHARACTERISED)
                 for control, idle in CONTROLS.items()
             }
         for kind in edges:
@@ -251,7 +348,7 @@ class Bench:
 
     def start(self):
         lines = ["vicsa sense run"] + self.includes() + self.parameters()
-        lines += self.static_sources(RAW, 0)
+        lines += self.static_sources(RAW) + self.code_sources(0, 0)
         lines += ["iref0 0 ref0 dc 0", "irefb0 0 refb0 dc 0"]
         for control in CONTROLS:
             lines.append(f"vc_{control} {control} 0 pulse(0 0 0 100p 100p 10n 20n)")
@@ -263,7 +360,8 @@ class Bench:
                                         stderr=subprocess.STDOUT)
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
-        self.mode = None
+        self.replayed = None
+        self.code = 0
 
     def stop(self):
         if self.process is not None:
@@ -300,49 +398,80 @@ class Bench:
             raise SimulationError(f"ngspice reported an error at '{text}'; see sense_run.log")
         return text_out
 
-    def set_mode(self, mode, edges, code):
-        """Alter the static sources and the replayed controls."""
-        read = 1 if mode.edges == "read" else 0
-        values = {"vcal": mode.cal, "vrow": read}
-        values.update({f"vt{bit}": (code >> bit) & 1 for bit in range(5)})
-        for name, value in values.items():
-            self.command(f"alter {name} dc = {self.supply * value:.6g}")
-        if self.mode != mode.edges:
-            for control, edge in edges[mode.edges].items():
-                numbers = " ".join(f"{number:.6g}" for number in edge.pulse())
-                self.command(f"alter @vc_{control}[pulse] = [ {numbers} ]")
-            self.mode = mode.edges
+    def read_step_scale(self):
+        """The configuration's step_scale, from the session's variables; 1
+        where the configuration sets none."""
+        if self.ask("vicsa_defined $?step_scale") == "0":
+            return self.step_scale
+        self.step_scale = float(self.ask("vicsa_step_scale $step_scale"))
+        return self.step_scale
+
+    def ask(self, words):
+        """The value that ngspice echoes after a tag."""
+        tag = words.split()[0]
+        for line in self.command(f"echo {words}").splitlines():
+            fields = line.split()
+            if fields[:1] == [tag] and len(fields) == 2:
+                return fields[1]
+        raise SimulationError(f"ngspice did not answer '{words}'")
+
+    def replay(self, edges, edge):
+        """Alter the replayed controls unless the last read used the same."""
+        pulses = {control: " ".join(f"{number:.6g}" for number in pulse.pulse(edge))
+                  for control, pulse in edges.items()}
+        if self.replayed == pulses:
+            return
+        for control, numbers in pulses.items():
+            self.command(f"alter @vc_{control}[pulse] = [ {numbers} ]")
+        self.replayed = pulses
 
     def read(self, mode, edges, code, level):
         """One read with a steady current drawn from DL (positive) or DLB
         (negative): the decision and the current that the meters saw at the
-        strobe."""
-        self.set_mode(mode, edges, code)
+        strobe. A new code steps at the falling edge half a cycle before."""
+        access = edges[mode.edges]
+        if mode.strobe_delay:
+            sae = access["sae"]
+            access = strobe_after_sen(access, sae.start - access["sen"].start + mode.strobe_delay)
+        edge = SWITCH_EDGE if code != self.code else HOLD_EDGE
+        self.replay(access, edge)
+        read = 1 if mode.edges == "read" else 0
+        self.command(f"alter vcal dc = {self.supply * mode.cal:.6g}")
+        self.command(f"alter vrow dc = {self.supply * read:.6g}")
+        for bit in range(5):
+            old = self.supply * ((self.code >> bit) & 1)
+            new = self.supply * ((code >> bit) & 1)
+            self.command(f"alter @vt{bit}[pwl] = [ 0 {old:.6g} {SWITCH_TIME:.6e} {old:.6g} "
+                         f"{SWITCH_TIME + CODE_RAMP:.6e} {new:.6g} ]")
         self.command(f"alter iref0 dc = {max(level, 0.0):.6e}")
         self.command(f"alter irefb0 dc = {max(-level, 0.0):.6e}")
-        saves = ["v(q0)", "v(sae)", "i(v.xinject0.vmeter)", "i(v.xinjectb0.vmeter)"]
+        saves = ["v(q0)", "v(sae)", "v(sen)", "v(vbp)", "i(v.xinject0.vmeter)", "i(v.xinjectb0.vmeter)"]
+        stop = sample_time(access, edge)
+        ceiling = CEILING * self.step_scale
         self.command("delete all")
         self.command("save " + " ".join(saves))
-        self.command(f"tran 200p {FIRST_EDGE + PERIOD:.6e}")
+        self.command(f"tran {ceiling:.6e} {stop:.6e} 0 {ceiling:.6e}")
         name = os.path.join(self.directory, "sense_table.txt")
         if os.path.exists(name):
             os.remove(name)
         self.command("wrdata sense_table.txt " + " ".join(saves))
         table = read_table(name)
         self.command("destroy all")
-        decision, current = self.decision(table)
+        decision, current = self.decision(table, edge, stop)
+        self.code = code
         print(f"{mode.name}: code {code:05b}, {level * 1e6:+.3f} uA set, {current * 1e6:+.3f} uA at the strobe,"
               f" decision {decision}", file=sys.stderr)
         return decision, current
 
-    def decision(self, table):
+    def decision(self, table, edge, stop):
         time = column(table, "time")
-        strobe = first_crossing(time, column(table, "v(sae)"), self.supply / 2, +1,
-                                FIRST_EDGE, FIRST_EDGE + PERIOD)
+        strobe = first_crossing(time, column(table, "v(sae)"), self.supply / 2, +1, edge, stop)
+        enable = first_crossing(time, column(table, "v(sen)"), self.supply / 2, +1, edge - 1e-9, stop)
         current = value_at(time, column(table, "i(v.xinject0.vmeter)"), strobe) \
             - value_at(time, column(table, "i(v.xinjectb0.vmeter)"), strobe)
-        sample = FIRST_EDGE + PERIOD - SAMPLE_BEFORE_EDGE
-        return logic_level(value_at(time, column(table, "v(q0)"), sample), self.supply), current
+        vbp = column(table, "v(vbp)")
+        self.vbp_move = value_at(time, vbp, strobe) - value_at(time, vbp, max(enable - 0.1e-9, time[0]))
+        return logic_level(value_at(time, column(table, "v(q0)"), min(stop, time[-1])), self.supply), current
 
     def decider(self, mode, edges, code):
         return lambda level: self.read(mode, edges, code, level)
@@ -353,34 +482,56 @@ def has_error(text):
     return any(line.lstrip().lower().startswith("error") for line in text.splitlines())
 
 
-def search(bench, mode, edges, code, start):
-    """The trip current of one mode, searched over its span from start."""
-    low, high = SPANS[mode.name]
-    return binary_search(bench.decider(mode, edges, code), start + low, start + high, STEPS[mode.name])
+def search(bench, mode, edges, code, guess):
+    """The trip current of one mode, searched from guess."""
+    step, resolution = SEARCHES[mode.name]
+    return bracket_search(bench.decider(mode, edges, code), guess, step, resolution, SEARCH_LIMIT)
 
 
-def measure(bench):
+def nominal(values, supply):
+    """A first guess for this supply, from a pair below and above 1.5 V."""
+    return values[0] if supply < 1.5 else values[1]
+
+
+def measure(bench, strobe_shift=None):
     """Every figure of one sample."""
-    edges = bench.characterise()
     bench.start()
     try:
+        print(f"step_scale {bench.read_step_scale():g}", file=sys.stderr)
+        edges = bench.characterise()
+        if strobe_shift is not None:
+            edges = {kind: strobe_after_sen(access, strobe_shift) for kind, access in edges.items()}
+            print(f"strobe placed {strobe_shift * 1e9:.3f} ns after SEN", file=sys.stderr)
+        for kind, access in edges.items():
+            print(f"{kind} cycle: SEN at {access['sen'].start * 1e9:.3f} ns, strobe at {access['sae'].start * 1e9:.3f} ns",
+                  file=sys.stderr)
         code = follow_logic(lambda trial: bench.read(RAW, edges, trial, 0.0)[0])
         print(f"code {code:05b}", file=sys.stderr)
-        raw = search(bench, RAW, edges, 0, 0.0)
-        full = search(bench, FULL_SCALE, edges, trim_code(0, TRIM_FULL_SCALE), raw)
-        # A trim that moves the trip point the wrong way prints a negative LSB
+
+        # Offset and trim step at code 0 and at full scale, from the logic's code
+        guess_lsb = nominal(NOMINAL_LSB, bench.supply)
+        raw = search(bench, RAW, edges, 0, -trim_shift(code, guess_lsb, half=True))
+        full = search(bench, FULL_SCALE, edges, trim_code(0, TRIM_FULL_SCALE),
+                      raw + trim_shift(trim_code(0, TRIM_FULL_SCALE), guess_lsb))
         lsb = (full - raw) / TRIM_FULL_SCALE
-        residual = search(bench, RESIDUAL, edges, code, 0.0)
+
+        # Residual with the half unit on, then the same with a late strobe
+        residual = search(bench, RESIDUAL, edges, code, raw + trim_shift(code, lsb, half=True))
+        vbp_move = bench.vbp_move
+        late = search(bench, LATE, edges, code, residual)
         figures = {
             "offset_raw_ua": abs(raw) * 1e6,
             "residual_ua": abs(residual) * 1e6,
             "lsb_ua": lsb * 1e6,
+            "full_scale_ua": lsb * TRIM_FULL_SCALE * 1e6,
+            "settle_ua": abs(late - residual) * 1e6,
+            "vbp_move_mv": abs(vbp_move) * 1e3,
             "trim_code": code,
         }
 
         # Print the other figures even where the read of a cell never flips
         try:
-            figures["margin_ua"] = search(bench, MARGIN, edges, code, residual) * 1e6
+            figures["margin_ua"] = search(bench, MARGIN, edges, code, nominal(NOMINAL_CELL, bench.supply) + residual) * 1e6
         except WaveError as error:
             print(f"sense: no margin_ua, {error}", file=sys.stderr)
     finally:
@@ -388,14 +539,48 @@ def measure(bench):
     return figures
 
 
-def main():
+def staircase(bench):
+    """Trip points at every magnitude of both signs, and the smallest step
+    between neighbours in the direction each sign moves the trip."""
+    bench.start()
+    try:
+        print(f"step_scale {bench.read_step_scale():g}", file=sys.stderr)
+        edges = bench.characterise()
+        raw = search(bench, RAW, edges, 0, 0.0)
+        smallest = None
+        for sign in (0, 1):
+            trip = raw
+            for magnitude in range(1, TRIM_FULL_SCALE + 1):
+                code = trim_code(sign, magnitude)
+                guess = trip + trim_shift(trim_code(sign, 1), nominal(NOMINAL_LSB, bench.supply))
+                step = search(bench, RESIDUAL, edges, code, guess) - trip
+                trip += step
+                step *= -1 if sign else 1
+                print(f"staircase: code {code:05b}, trip {trip * 1e6:+.3f} uA, step {step * 1e6:+.3f} uA",
+                      file=sys.stderr)
+                smallest = step if smallest is None else min(smallest, step)
+    finally:
+        bench.stop()
+    return {"staircase_min_step_ua": smallest * 1e6}
+
+
+def strobe_shift_from_environment():
+    """A strobe placement after SEN, in ns, from the run's parameter, if set."""
+    for name in ("SIGNOFF_SAE_AFTER_SEN_NS", "SIGNOFF_sae_after_sen_ns"):
+        if name in os.environ:
+            return float(os.environ[name]) * 1e-9
+    return None
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser.add_argument("--staircase", action="store_true", help="trip points at every code instead of the figures")
+    args = parser.parse_args(argv)
     error = None
     try:
         bench = Bench(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-        figures = measure(bench)
+        figures = staircase(bench) if args.staircase else measure(bench, strobe_shift_from_environment())
     except KeyError as missing:
         error = f"the environment lacks {missing}"
     except (WaveError, SimulationError, ValueError) as failure:

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Vicsa column mux leg} -200 -400 0 0 0.5 0.5 {}
 T {nfet half of the gate, off near the clamp level, min size} 140 -10 0 0 0.2 0.2 {}
-T {lvt 5/0.35 in two fingers passes 48 uA with under 0.1 V drop at the clamp level at ss and sf, 0 C;
+T {lvt 8/0.35 in two fingers: the drop at twice the cell current stays under 150 mV at sf, 0 C, 1.3 V;
 the shared middle diffusion sits on the data line, which carries four legs} 140 -210 0 0 0.2 0.2 {}
 T {nfet, mirror of M1} 540 -10 0 0 0.2 0.2 {}
 T {lvt pfet, mirror of M2} 540 -210 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=SEL}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=BL}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M2
-W=5
+W=8
 L=0.35
 nf=2
 mult=1
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=SEL}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=BLB}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M4
-W=5
+W=8
 L=0.35
 nf=2
 mult=1

@@ -2,9 +2,8 @@
 
 * One slice, its group's three idle mux legs and data-line wire, the bias,
 * and row 15's final decode. One amplifier is searched a sample, so each run
-* stays small; the mismatch run gives the spread. The bench sets the trim
-* code, CAL and the row select from static sources, and follows the
-* calibration logic's own search over its decisions.
+* stays small; the mismatch run gives the spread. The bench follows the
+* calibration logic's own search over the amplifier's decisions.
 *
 * PRE_N, SEN, SAE, WLEN and the column selects come either from the core's
 * own timing chain and column decoder (the sense bench's timing include,
@@ -14,13 +13,15 @@
 * Supplies
 vamp vdd_amp 0 {vdd}
 
-* Static inputs: the trim code, the amplifier's CAL and the row select, from
-* sources that the bench sets, each through a 1 kohm source impedance
-rt4 t4_source t0_4 1k
-rt3 t3_source t0_3 1k
-rt2 t2_source t0_2 1k
-rt1 t1_source t0_1 1k
-rt0 t0_source t0_0 1k
+* Trim code, from sources that the bench steps on the clock's falling edge,
+* through kit buffers as the logic's outputs reach the core
+xbuf4 t4_source 0 0 vdd_amp vdd_amp t0_4 sky130_fd_sc_hd__buf_1
+xbuf3 t3_source 0 0 vdd_amp vdd_amp t0_3 sky130_fd_sc_hd__buf_1
+xbuf2 t2_source 0 0 vdd_amp vdd_amp t0_2 sky130_fd_sc_hd__buf_1
+xbuf1 t1_source 0 0 vdd_amp vdd_amp t0_1 sky130_fd_sc_hd__buf_1
+xbuf0 t0_source 0 0 vdd_amp vdd_amp t0_0 sky130_fd_sc_hd__buf_1
+
+* The amplifier's CAL and the row select, static, each through 1 kohm
 rcal cal_source amp_cal_l 1k
 rrow row_source row_l 1k
 rdata data_l 0 1k
@@ -33,7 +34,7 @@ cwl15 wl15 0 15f
 rwloff wl_off 0 500
 
 * Bias
-xbias vbp vdd_amp 0 vicsa_bias
+xbias vbp vcg vdd_amp 0 vicsa_bias
 
 * Injection: a long nfet mirror on each data line draws current as a cell
 * does, set by the bench's current into its diode, with a meter in series
@@ -48,8 +49,8 @@ xsink drain reference 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 * The slice, its group's idle legs, and Q loaded by a kit cell input as the
 * logic's input buffer loads it in the core
 xslice0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15
-+ pre_n we0 data_l sel0 sel0_n dl0 dlb0 vdd_amp 0 vbp sen sae amp_cal_l
-+ t0_4 t0_3 t0_2 t0_1 t0_0 q0 vicsa_slice
++ pre_n we0 data_l sel0 sel0_n dl0 dlb0 vdd_amp 0 vbp vcg sen sae amp_cal_l
++ t0_4 t0_3 t0_2 t0_1 t0_0 q0 vdd_amp vicsa_slice
 xleg0_1 sel1 sel1_n vdd_amp vdd_amp dl0 dlb0 vdd_amp 0 vicsa_muxleg
 xleg0_2 sel2 sel2_n vdd_amp vdd_amp dl0 dlb0 vdd_amp 0 vicsa_muxleg
 xleg0_3 sel3 sel3_n vdd_amp vdd_amp dl0 dlb0 vdd_amp 0 vicsa_muxleg
