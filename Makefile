@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 COSIM := build/cosim/vicsa_cal_cosim.so
 VECTORS := $(foreach bench,macro access standby,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross clean
 
-all: netlists build/vicsa_sa_cut.spice cosim vectors
+all: netlists build/vicsa_sa_cut.spice cosim vectors layout
 
 netlists: $(NETLISTS)
 
@@ -51,10 +51,17 @@ build/bench/%_vectors.txt: vicsa/pattern.py
 # Draw the column slice in Magic. The target shares its name with the
 # layout folder, so it must stay phony.
 .PHONY: layout
-layout: build/layout/vicsa_column.gds
+layout: build/layout/vicsa_slice.gds build/vicsa_slice.spice
 
-build/layout/vicsa_column.gds: layout/vicsa_slice.tcl
+build/layout/vicsa_slice.gds: layout/vicsa_slice.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null
+
+# Join the slice's LVS netlist. The drawn column has no estimated wire
+# capacitors, so they are left out.
+SLICE_LEAVES := $(foreach cell,bitcell precharge wdrv muxleg sa,build/vicsa_$(cell).spice)
+
+build/vicsa_slice.spice: spice/vicsa_slice.sp spice/vicsa_column.sp $(SLICE_LEAVES)
+	{ cat spice/vicsa_slice.sp; grep -v '^[cC]' spice/vicsa_column.sp; cat $(SLICE_LEAVES); } > $@
 
 # Run the macro at typical, with the logic acting. signoff exits 1 both when a
 # row misses its limit and when a run fails, so its output decides: missed rows
@@ -101,6 +108,18 @@ crossings: all
 	    --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/$$corner | tee $(CROSSINGS_OUT)/$$corner.log; \
 	  $(PYTHON) tools/sim_status.py $(CROSSINGS_OUT)/$$corner.log $(CROSSINGS_BENCHES) || status=1; \
 	done; exit $$status
+
+# Read the residual with codes found at the far ends of the temperature and
+# supply ranges, at every corner. Outside CI: it more than doubles a sense
+# sample's time.
+CROSS_SAMPLES ?= 4
+CROSS_OUT ?= build/residual_cross
+
+residual-cross: all
+	@mkdir -p $(CROSS_OUT)
+	VICSA_SENSE_CROSS=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	  --samples $(CROSS_SAMPLES) -j $(JOBS) --out $(CROSS_OUT) | tee $(CROSS_OUT).log
+	@$(PYTHON) tools/sim_status.py $(CROSS_OUT).log sense
 
 check: check-logic check-python
 

@@ -69,9 +69,9 @@ if second > half
   let bits_wrong = bits_wrong + 1
 end
 
-* Time the output from the strobe
-meas tran strobe when v(sae)=half rise=1 td=20n
-meas tran settle when v(out)=half rise=1 td=20n
+* Time the output's fall in the read of 0, which follows a read of 1
+meas tran strobe when v(sae)=half rise=1 td=60n
+meas tran settle when v(out)=half fall=1 td=60n
 let t_decide_ns = 1e9 * (settle - strobe)
 
 echo "bits_wrong = $&bits_wrong"

@@ -32,6 +32,9 @@ xstarve4 STARVE3 STROBE VBPT VDD VSS vicsa_sdlyp
 * Close the windows after the strobe
 * Every window closes from a tap behind STROBE on the same chain, so a later
 * strobe can never fall outside the word line, SEN or the precharge window.
+* The word line, SEN and the column stay on for five to seven taps after the
+* strobe, since the comparator takes about 1.2 ns to resolve at 1.8 V with
+* its drawn wiring and must see its inputs until then.
 xdly1 STROBE TAP1 VDD VSS vicsa_dly
 xdly2 TAP1 TAP2 VDD VSS vicsa_dly
 xdly3 TAP2 TAP3 VDD VSS vicsa_dly
@@ -41,32 +44,34 @@ xdly6 TAP5 TAP6 VDD VSS vicsa_dly
 xdly7 TAP6 TAP7 VDD VSS vicsa_dly
 xdly8 TAP7 TAP8 VDD VSS vicsa_dly
 xdly9 TAP8 TAP9 VDD VSS vicsa_dly
+xdly10 TAP9 TAP10 VDD VSS vicsa_dly
+xdly11 TAP10 TAP11 VDD VSS vicsa_dly
 
 * Release precharge straight from CLK
-xpre CLK ACTIVE TAP9 PRE VDD VSS vicsa_nand3
+xpre CLK ACTIVE TAP11 PRE VDD VSS vicsa_nand3
 xpre_d PRE PRE_N VDD VSS vicsa_wldrv
 
 * Enable the amplifiers in every active cycle
 * Writes run the amplifiers too, with their columns deselected, so every cycle
 * draws the same current from VBP.
-xsen START TAP5 SEN_N VDD VSS vicsa_nand2
+xsen START TAP7 SEN_N VDD VSS vicsa_nand2
 xsen_d SEN_N SEN VDD VSS vicsa_wldrv
 
 * Select the column in reads and calibration
-xrden START READ TAP5 RDEN_N VDD VSS vicsa_nand3
+xrden START READ TAP7 RDEN_N VDD VSS vicsa_nand3
 xrden_d RDEN_N RDEN VDD VSS vicsa_wldrv
 
 * Enable word lines and writes two gates behind START
 * The two inverters hold WLEN back so that SEL is on before the word line rises.
 xlate1 START LATE_N VDD VSS vicsa_inv
 xlate2 LATE_N LATE VDD VSS vicsa_inv
-xwlen LATE ROWOK TAP3 WLEN_N VDD VSS vicsa_nand3
+xwlen LATE ROWOK TAP5 WLEN_N VDD VSS vicsa_nand3
 xwlen_d WLEN_N WLEN VDD VSS vicsa_wldrv
-xwrp LATE WRITE TAP3 WRP_N VDD VSS vicsa_nand3
+xwrp LATE WRITE TAP5 WRP_N VDD VSS vicsa_nand3
 xwrp_d WRP_N WRP VDD VSS vicsa_wldrv
 
 * Strobe the amplifiers
-xsae STROBE READ TAP7 SAE_N VDD VSS vicsa_nand3
+xsae STROBE READ TAP9 SAE_N VDD VSS vicsa_nand3
 xsae_d SAE_N SAE VDD VSS vicsa_wldrv
 
 .ends vicsa_timing

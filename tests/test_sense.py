@@ -1,5 +1,7 @@
 """Searches and edge replay of the sense bench"""
 
+import os
+import tempfile
 import unittest
 
 import numpy as np
@@ -154,6 +156,36 @@ class EdgesTest(unittest.TestCase):
         time, value = pulse_wave(1.0e-9, 30e-9, 100e-12)
         with self.assertRaises(WaveError):
             sense.control_edges(time, value, 1.8, 0, 10e-9, 20e-9)
+
+
+class CrossTest(unittest.TestCase):
+
+    def test_far_end(self):
+        print("the far end of a range is the one away from the value")
+        self.assertEqual(sense.far_end(0.0, sense.TEMPERATURES), 85.0)
+        self.assertEqual(sense.far_end(85.0, sense.TEMPERATURES), 0.0)
+        self.assertEqual(sense.far_end(27.0, sense.TEMPERATURES), 85.0)
+        self.assertEqual(sense.far_end(1.8, sense.SUPPLIES), 1.3)
+        self.assertEqual(sense.far_end(1.3, sense.SUPPLIES), 1.95)
+
+    def test_worst_in_both_orders(self):
+        print("the worst residual is the larger magnitude, in either order and sign")
+        self.assertEqual(sense.worst([0.3, -1.2]), 1.2)
+        self.assertEqual(sense.worst([-1.2, 0.3]), 1.2)
+        with self.assertRaises(ValueError):
+            sense.worst([])
+
+    def test_header_temperature(self):
+        print("the corner's temperature is read from .temp, and a header without it fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "header.spice")
+            with open(path, "w") as handle:
+                handle.write("* tt\n.option seed=1\n.temp 85\n.param vdd=1.3\n")
+            self.assertEqual(sense.header_temperature(path), 85.0)
+            with open(path, "w") as handle:
+                handle.write("* tt\n.param vdd=1.3\n")
+            with self.assertRaises(WaveError):
+                sense.header_temperature(path)
 
 
 if __name__ == "__main__":

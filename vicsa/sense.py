@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -41,12 +42,13 @@ CONTROLS = {
     "sel2": 0, "sel2_n": 1, "sel3": 0, "sel3_n": 1, "we0": 0,
 }
 
+SENSE_FILE = "benches/include/vicsa_sense.sp"
 LEVELS_FILES = [
     "spice/vicsa_slice.sp", "spice/vicsa_column.sp", "spice/vicsa_timing.sp",
-    "spice/vicsa_coldec.sp", "benches/include/vicsa_drivers.sp",
-    "benches/include/vicsa_sense.sp",
+    "spice/vicsa_coldec.sp", "benches/include/vicsa_drivers.sp", SENSE_FILE,
 ]
 TIMING_FILE = "benches/include/vicsa_sense_timing.sp"
+SLICE_LEVELS = ("spice/vicsa_slice.sp", "spice/vicsa_column.sp")
 
 # Searches: the first step from the guess and the resolution, in amperes.
 # Each expands its step until the decision flips, then halves the bracket.
@@ -58,6 +60,10 @@ SEARCHES = {
     "margin": (4e-6, 0.3e-6),
 }
 SEARCH_LIMIT = 130e-6
+
+# Ends of the operating ranges, where the cross reads find their codes
+TEMPERATURES = (0.0, 85.0)
+SUPPLIES = (1.3, 1.95)
 
 # Nominal LSB and cell current, below and above 1.5 V, that place the first guesses
 NOMINAL_LSB = (0.52e-6, 0.7e-6)
@@ -266,16 +272,64 @@ class Bench:
         self.code = 0
         self.step_scale = 1.0
         self.vbp_move = None
+        self.temperature = header_temperature(header)
+        self.own = (self.temperature, supply)
 
     # ---- decks
 
     def includes(self, extra=()):
-        paths = [self.header, self.netlist] + [os.path.join(self.root, name) for name in LEVELS_FILES]
-        paths += [os.path.join(self.root, name) for name in extra]
+        drawn = self.drawn_levels()
+        paths = [self.header, self.netlist]
+        for name in LEVELS_FILES + list(extra):
+            if name in drawn:
+                continue
+            path = os.path.join(self.root, name)
+            if drawn and name == SENSE_FILE:
+                path = self.flattened(path)
+            paths.append(path)
         return [f".include {path}" for path in paths]
+
+    def flattened(self, path):
+        """A copy of a bench file whose probes of the slice's inner nets
+        use the extraction's flat names (xcolumn_xcell15_q for
+        xcolumn.xcell15.q), written to the run folder."""
+        with open(path) as handle:
+            text = handle.read()
+        text = re.sub(r"\b(xslice0)\.([a-z0-9_.]+)\)", lambda match: match.group(1) + "." + match.group(2).replace(".", "_") + ")", text)
+        copy = os.path.join(self.directory, os.path.basename(path))
+        with open(copy, "w") as handle:
+            handle.write(text)
+        return copy
+
+    def drawn_levels(self):
+        """The hand-written levels that the netlist from signoff replaces:
+        where it holds the slice, extracted from its layout, the slice and
+        its column come from there."""
+        with open(self.netlist) as handle:
+            for line in handle:
+                if line.lower().split()[:2] == [".subckt", "vicsa_slice"]:
+                    return SLICE_LEVELS
+        return ()
 
     def parameters(self):
         return [f".param period={PERIOD} first_edge={FIRST_EDGE}"]
+
+    def condition_lines(self):
+        """Lines that move a deck from the corner's own temperature and
+        supply to the bench's present ones; none at its own."""
+        if (self.temperature, self.supply) == self.own:
+            return []
+        return [f".param vdd={self.supply:.6g}", f".options temp={self.temperature:.6g}"]
+
+    def move_to(self, temperature, supply):
+        """Set the running simulation's temperature and supply. A new
+        supply re-reads the circuit, which keeps the sample's mismatch."""
+        self.command(f"option temp={temperature:.6g}")
+        if supply != self.supply:
+            self.command(f"alterparam vdd={supply:.6g}")
+            self.command("reset")
+            self.replayed = None
+        self.temperature, self.supply = temperature, supply
 
     def code_sources(self, before, after):
         """PWL sources of the trim code, stepping from before to after at the
@@ -312,6 +366,7 @@ class Bench:
         ceiling = CEILING * self.step_scale
         saves = " ".join(f"v({name})" for name in CONTROLS)
         lines = ["vicsa sense: control edges"] + self.includes([TIMING_FILE]) + self.parameters()
+        lines += self.condition_lines()
         lines += self.static_sources(RAW, timing=True) + self.code_sources(0, 0)
         lines += ["iref0 0 ref0 dc 0", "irefb0 0 refb0 dc 0"]
         lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {saves}",
@@ -477,6 +532,29 @@ class Bench:
         return lambda level: self.read(mode, edges, code, level)
 
 
+def header_temperature(path):
+    """The temperature that the corner's header sets with .temp."""
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] == [".temp"] and len(fields) == 2:
+                return float(fields[1])
+    raise WaveError(f"{path} sets no .temp")
+
+
+def far_end(value, ends):
+    """The end of a range farther from value."""
+    low, high = ends
+    return low if value - low > high - value else high
+
+
+def worst(values):
+    """The largest magnitude of a list of figures."""
+    if not values:
+        raise ValueError("no figures to take the worst of")
+    return max(abs(value) for value in values)
+
+
 def has_error(text):
     """ngspice's own error lines."""
     return any(line.lstrip().lower().startswith("error") for line in text.splitlines())
@@ -493,7 +571,7 @@ def nominal(values, supply):
     return values[0] if supply < 1.5 else values[1]
 
 
-def measure(bench, strobe_shift=None):
+def measure(bench, strobe_shift=None, cross=False):
     """Every figure of one sample."""
     bench.start()
     try:
@@ -528,6 +606,26 @@ def measure(bench, strobe_shift=None):
             "vbp_move_mv": abs(vbp_move) * 1e3,
             "trim_code": code,
         }
+
+        # Residual with codes found at the far end of the temperature range,
+        # then of the supply range, read back at the corner's own condition.
+        # It more than doubles a sample's time, so it runs on request only.
+        own_temperature, own_supply = bench.own
+        crosses = []
+        far = (("temperature", far_end(own_temperature, TEMPERATURES), own_supply),
+               ("supply", own_temperature, far_end(own_supply, SUPPLIES)))
+        for label, temperature, supply in far if cross else ():
+            bench.move_to(temperature, supply)
+            far_edges = bench.characterise()
+            far_code = follow_logic(lambda trial: bench.read(RAW, far_edges, trial, 0.0)[0])
+            bench.move_to(own_temperature, own_supply)
+            far_residual = search(bench, RESIDUAL, edges, far_code, raw + trim_shift(far_code, lsb, half=True))
+            print(f"code {far_code:05b} found at {temperature:g} C and {supply:g} V reads a residual of "
+                  f"{far_residual * 1e6:+.3f} uA", file=sys.stderr)
+            figures[f"residual_cross_{label}_ua"] = abs(far_residual) * 1e6
+            crosses.append(far_residual * 1e6)
+        if crosses:
+            figures["residual_cross_ua"] = worst(crosses)
 
         # Print the other figures even where the read of a cell never flips
         try:
@@ -580,7 +678,8 @@ def main(argv=None):
     try:
         bench = Bench(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-        figures = staircase(bench) if args.staircase else measure(bench, strobe_shift_from_environment())
+        cross = os.environ.get("VICSA_SENSE_CROSS", "") == "1"
+        figures = staircase(bench) if args.staircase else measure(bench, strobe_shift_from_environment(), cross)
     except KeyError as missing:
         error = f"the environment lacks {missing}"
     except (WaveError, SimulationError, ValueError) as failure:
