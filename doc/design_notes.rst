@@ -1,11 +1,248 @@
 Design notes
 ============
 
-Each design failure met while building the first cut is listed here with its
-cause and its fix, or with the reason that it is still open. A figure names
-the run that gave it. Every figure below comes from the schematic, with
-estimated wire loads, and none from a layout. A run written as ``signoff sim
-BENCH --corner C`` used ``signoff/vicsa.toml``.
+Each design failure met while building Vicsa is listed here with its cause and
+its fix, or with the reason that it is still open. A figure names the run that
+gave it and says whether it comes from the schematic or from the extracted
+slice. A run written as ``signoff sim BENCH --corner C`` used
+``signoff/vicsa.toml`` with ``--samples 0`` unless it names a sample count.
+Until the slice was drawn, every run simulated schematics with estimated wire
+loads.
+
+Numerics
+--------
+
+Latches integrated too coarsely
+   The first cut ran with ``xtrtol=7`` and a 1 ns step ceiling, and at fs, 85 C
+   and 1.3 V its latch resolved every read the wrong way. Every bench now runs
+   with ``trtol=1`` from ``[spice] options``, each deck multiplies its own step
+   ceiling by ``step_scale``, and no deck or script loosens either.
+
+Convergence
+   ``make convergence`` runs ``access`` and ``sense`` at tt and fs_hot, two
+   mismatch samples, as configured and again with ``-D trtol=0.5 -D
+   step_scale=0.5``, and lists how far each figure moves. On the first
+   trtol=1 revision of this design the access times moved by -0.45% to
+   +0.10%. The run on the final amplifier is recorded under "Runs outside CI"
+   below.
+
+CPU budget
+   One trtol=1 run of each core bench set the budget: ``macro`` 16 to 18 CPU
+   minutes, ``access`` 5 to 6, ``standby`` about 4, a ``sense`` sample 30 to
+   40 s, ``sa_loop`` and ``startup`` under a minute, ``cell`` and ``snm`` a
+   few seconds. Simulated time was cut instead of accuracy: a 20 ns supply
+   ramp, the first clock edge at 30 ns, 64 accesses in the macro pattern and 6
+   in the access pattern. CI's CPU table gives the figures of each run.
+
+Sense amplifier and bias
+------------------------
+
+The amplifier of the first cut had cross-coupled clamps whose level was set
+from ground, loads below the cell current, and trim units squeezed under the
+data lines (review cases V2 to V4). It was rebuilt as below, and the failures
+met on the way are listed in the order they were found. Unless a note says
+otherwise, its runs are ``signoff sim sense`` at the corners named, 2 or 4
+samples, on the schematic.
+
+Clamp level set from ground
+   The clamp gates now sit on VCG, which ``vicsa_bias`` makes from a replica:
+   a resistor of the reference's own type carries a copy of the reference
+   current, and a diode-connected clamp at the clamp's current density hangs
+   from it. The data lines then sit about 0.25 V under the supply at every
+   supply (``sa_loop`` prints ``v_dl`` of 1.02 to 1.65 V), and a read moves
+   them by that much instead of 0.8 to 1.1 V.
+
+Loads below the cell current
+   With 8 uA loads the read side's clamp turned off. At 32 uA the ``cell``
+   bench still read an idle ratio of 1.07 at sf, 0 C and 1.3 V, because the
+   reference falls at the fast-nfet corner while the cell current rises.
+   The loads were widened and the reference raised, so that they carry 39 to
+   55 uA at 1.3 V (``signoff sim cell --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.3 --at temp=0``): an idle
+   ratio of 1.73 to 3.24 and a read side that keeps 47% to 70% of its idle
+   current.
+
+pfet comparator stuck at 1.3 V
+   The X nodes of the new clamp sit near 0.7 V, which left the pfet input
+   pair of the old comparator 0.6 V of gate drive at 1.3 V, and a transient
+   at tt and 1.3 V showed both outputs at 0.12 V after the strobe. The
+   comparator is now an nfet-input latch, whose inputs see those 0.7 V as
+   gate drive at every supply.
+
+Trim switches leaking into the X nodes
+   At ff and fs, 85 C, an idle unit pushed its node up to the supply, and its
+   off switch leaked about 0.4 uA at 1.3 V and 1.5 uA at 1.95 V into the trim
+   side, so flipping the sign bit alone moved the trip point by twice that. A
+   dump switch now takes an idle unit's current to ground, which leaves its
+   node below TRIM; a DC sweep at fs_hot reads 0.000 uA for code 0 of either
+   sign.
+
+Sign bit moving the trip through capacitance
+   The trim node rides on one X node, and that side settled later at SEN: a
+   transient at fs_hot and 1.3 V read -0.48 mV at code 00000 and +0.49 mV at
+   10000 with no unit on. A dummy path with the same switches hangs on the
+   other X node, which brought both to 0.000 mV.
+
+LSB larger than planned
+   Narrow pfets carry more current per width, so units of 1.2 and 1.45 um by
+   1.5 um gave an LSB of 0.8 to 1.2 uA. Every weight is built of equal units
+   of 1 um by 2.2 um, and the LSB reads 0.36 to 0.62 uA.
+
+X nodes idling apart
+   The X equalizer was a pfet gated by SEN. The X nodes idle near 0.4 V, where
+   it hardly conducts, so they idled 94 mV apart and took more than the 10 ns
+   between a code change and the next read to settle. A read just after a
+   code change then tripped 1.4 uA away from a read that held the code. The
+   equalizer is now an nfet gated by SEN_N, a pfet equalizes the clamp
+   sources, which also float between reads, and a keep-alive of 2 uA a side
+   holds the X nodes near their reading level. The same experiment then gave
+   4.00 against 3.95 uA.
+
+Comparator reading back its last decision
+   The output latch loaded the comparator's outputs directly, and how much
+   it loaded each side depended on the bit that it held. In the sense bench
+   the half unit appeared to move the trip point by 1.77 uA, while a DC run
+   measured its current at 0.19 uA, and residuals reached 1.85 uA at tt. Two
+   inverters now buffer the comparator, and the latch is a NOR latch on their
+   outputs. The residual then read 0.01 to 0.66 uA over four samples at each
+   corner on the schematic. Leaving the comparator's inner nodes PL and PR
+   without a reset, tried later for speed, brought the same fault back: a
+   code and its half unit then moved the trip the wrong way. The resets stay.
+
+Bias start-up too slow with wide loads
+   Loads of 128 um by 1.5 um and a MIM capacitor on VBP took the bias to 248
+   to 297 ns (``signoff sim startup``), over the specification's 200 ns. The
+   loads are now 85 um by 1 um, the same current in half the gate area, and
+   VBP has no added capacitor: 107 to 150 ns.
+
+Timing chain three times faster
+   The starved stages take their current from a mirror of VBP. The new VBP
+   diode runs at three times the old current density, so SAE came 0.84 ns
+   after SEN at tt, 1.8 V instead of 2.36 ns. The mirror was narrowed from
+   15 um to 3 um.
+
+Comparator too slow on the drawn slice
+   Extracted, the comparator's outputs carried 13 to 20 fF of wiring, and at
+   tt and 1.8 V it had not resolved when SEN and the strobe closed, so Q kept
+   its old value and the search ran away. The input pair is now 16 um by
+   0.5 um, the word line closes five taps after the strobe, SEN and the column
+   select seven, the strobe nine, and precharge eleven. The timing bench
+   reads the last window closing 9.48 ns after the edge at ss, 0 C and 1.3 V,
+   within CLK high.
+
+Decision still moving after the strobe (open)
+   ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
+   0.5 ns later. In the CI run, on the extracted slice, it reads 0.001 to
+   0.77 uA over 16 samples a corner, above the 0.1 uA aimed at in many
+   samples at tt, ff_hot and fs_hot and in a few at ss_cold and sf_cold. The X nodes still rise about 0.25 V at SEN, and the trim units'
+   nodes follow them slowly. The residual, which calibration and use both
+   see at the same strobe, stays within its row.
+
+Strobe windows late in one mismatch sample
+   In CI, sample 12 of ``sense`` at ss_cold had its strobe 2.4 ns later than
+   the nominal run and its windows closing 11.6 ns after the edge, past the
+   12 ns span in which the bench looked for every control's edges, so that
+   run gave no figure. The starved stages and their mirrors are small
+   devices, and their mismatch spreads the strobe delay. The bench now looks
+   over 18 ns, and ``signoff sim sense --corner ss_cold --samples 16`` reads
+   every sample (residual 0.004 to 0.38 uA). Larger mirror devices were tried
+   and changed the delays too much to keep without retuning the chain.
+
+Trim range against the raw offset (open)
+   The raw offset over the CI run's 16 samples a corner has an rms of 1.7 to
+   2.0 uA, and the full scale is 4.9 to 10.1 uA, 2.6 to 5.2 times that,
+   against the 4.5 times aimed at. Every sample's raw offset (at most
+   4.3 uA) still lay within the full scale of its own amplifier.
+
+Read energy over the limit (open)
+   ``signoff sim macro --corner tt``, with the amplifier of the first CI run
+   of this design and before the slice was drawn, read 13.1 pJ. The CI run
+   with the drawn slice and the longer windows reads 15.5 pJ: the four
+   amplifiers 9.2 pJ, the bias 1.3 pJ, the decoders and timing 3.4 pJ, the
+   array 1.0 pJ and the clock 0.5 pJ. The amplifiers' branches carry 55 uA a
+   side at tt while SEN is high, because the load must be 1.5 times the cell
+   current at the fast-nfet corner, where the reference is lowest, and each
+   amplifier draws about 10 uA of trim, dump and keep-alive current at all
+   times. The first cut read 10.97 pJ with loads of 8 uA. A reference that
+   tracks the cell current would let the loads fall at tt.
+
+VBP moved by each read
+   The data lines fall about 0.25 V at SEN and couple into VBP through the
+   loads, so ``sense`` reads VBP 4 to 17 mV lower at the strobe than before
+   SEN. Holding that under 1 mV would take over 100 pF on VBP, which the
+   start-up row does not allow. The amplifiers run in every active cycle, so
+   the kick is the same in calibration and in use, and the macro bench reads
+   V(VBP) at the strobes within 0.7 mV over calibration and within 1.0 mV of
+   that after writes.
+
+Residual with codes found elsewhere (open)
+   ``make residual-cross`` reads the residual with codes found at the far end
+   of the temperature range and of the supply range. Over four samples a
+   corner it read up to 2.2 uA at ff_hot with codes found at 0 C, and up to
+   2.1 uA at sf_cold with codes found at 1.95 V. A recalibration request that
+   keeps the stored data is not built.
+
+Crossed corners
+---------------
+
+``make crossings`` ran ``snm write cell sa_loop startup timing access`` once
+at ss and 0 C with low resistors and capacitors, ff and 85 C at 1.3 V with
+high ones, fs at 0 C and sf at 85 C, all at 1.3 V, with the slice extracted
+in ``access``. Every block kept working and every row that these benches
+feed was met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C, RC low
+     - ff, 85 C, RC high
+     - fs, 0 C
+     - sf, 85 C
+   * - ``t_access_ns`` (extracted slice)
+     - 7.38
+     - 5.81
+     - 6.86
+     - 6.39
+   * - ``iread_ua``
+     - 16.8
+     - 19.3
+     - 16.8
+     - 18.9
+   * - ``idle_ratio``
+     - 3.44
+     - 2.43
+     - 3.24
+     - 2.50
+   * - ``mux_drop_mv``
+     - 58
+     - 55
+     - 46
+     - 66
+   * - ``read_snm_mv``
+     - 333
+     - 351
+     - 337
+     - 322
+   * - ``wl_min_ns`` of ``write``
+     - 0.59
+     - 0.52
+     - 0.61
+     - 0.51
+   * - ``loop_gain``
+     - 0.086
+     - 0.077
+     - 0.084
+     - 0.081
+   * - ``settle_ns`` of ``startup``
+     - 131
+     - 144
+     - 132
+     - 126
+
+At fs and 0 C the clamp keeps 46 mV above saturation (``sa_loop``), the
+least of any corner, where the review case R1 asks for a replica bias below
+50 mV; the clamp is replica-biased, and the amplifier works there.
 
 Bit cell and column
 -------------------
@@ -14,144 +251,27 @@ Write fails at fs_hot
    The ``write`` bench at fs, 85 C and 1.3 V did not flip the cell within the
    word-line pulse while the pull-up had L = 0.15 um, because the fast pfet
    holds its node against the slow access nfet. The pull-up was lengthened to
-   L = 0.5 um. With that cell, ``signoff sim write --corner fs_hot`` flips the
-   cell with a word-line pulse of 0.72 ns at 85 C and 0.59 ns at 0 C
-   (``--at temp=0``).
+   L = 0.5 um, and the cell then flips with a word-line pulse of 0.72 ns at
+   85 C and 0.59 ns at 0 C.
 
-Mux leg drops 0.9 V at the clamp level
-   With a 1 um / 0.35 um pfet the ``cell`` bench at ss and 1.3 V saw 0.9 V
-   between the data line and the bitline. Near the clamp level the mux nfet
-   is off and the pfet alone carries the cell current. The pfet was widened
-   to 5 um / 0.35 um with two fingers. ``signoff sim cell --corner tt
-   --samples 2`` now reads a drop of 73 to 94 mV at 1.3 V, 0 and 85 C.
+Mux leg drops too much at the clamp level
+   Near the clamp level the mux nfet is off and the pfet alone carries the
+   cell current. A 1 um pfet dropped 0.9 V, a 5 um one 157 to 223 mV at sf and
+   0 C. It is now 8 um by 0.35 um in two fingers, and the ``cell`` bench reads
+   46 to 81 mV at twice the cell current at 1.3 V and 0 C.
 
-Sense amplifier and bias
-------------------------
+Timing
+------
 
-Bias start-up too slow
-   The first ``startup`` run settled in well over 200 ns, because the
-   start-up branch charged about 8 pF of load gates on VBP through a small
-   device. A MIM capacitor from the supply now lifts the start-up node ST on
-   a fast ramp, the start-up device pulls VBP down while ST is high, and the
-   diode mirror of VBN uses a short channel. ``signoff sim startup --corner
-   tt`` settles in 116 ns on the 10 ns ramp (112 to 133 ns over two
-   mismatch samples).
+Windows from one timebase
+   Every window (word line, SEN, column select, strobe and precharge) closes
+   from a tap behind the strobe on one chain, so a later strobe cannot fall
+   outside the others. ``timing`` prints their order and spacing and the row
+   window_order holds at every corner at 1.3 and 1.95 V.
 
-Data line leaves the clamp while a cell reads (open)
-   The ``cell`` bench at tt and 1.3 V, with the real amplifier on the data
-   lines, reads 13.7 to 16.3 uA, but DLB falls to 0.75 V against an idle
-   clamp level of about 1.0 V (``signoff sim cell --corner tt --samples 2``).
-   The data-line loads carry 8 uA (``sa_loop`` prints ``i_load_ua`` = 7.9),
-   less than the cell current, so the read side's diode starves and its
-   clamp turns off. The amplifier then decides as a voltage-mode latch,
-   which still reads correctly but loses the small bitline swing. The fix is
-   a load current of about twice the largest cell current, with the trim
-   units scaled to keep the LSB. It changes the headroom stack of the review
-   case R1 and is not made in this first cut.
-
-Read after read fails at tt and 1.8 V
-   ``signoff sim macro --corner tt`` read 16 bits wrong at 1.8 V and none at
-   1.2 V. Every wrong bit was Q3 or Q1 reading 1 in place of 0, and every
-   one fell in the runs of four reads that follow each half of the pattern;
-   the reads that follow a write were right. Between reads the data lines
-   floated where the last read had left them, so a read after a read began
-   with the last read's imbalance, and at 1.8 V the strobe comes before the
-   data lines settle (next note). Three pfets gated by SEN now precharge DL
-   and DLB to the supply and equalize them between reads, so every read
-   starts as the bitlines do.
-
-Reads come out inverted at the hot corners (open)
-   With the data-line precharge in place, ``signoff sim macro --corner
-   ss_cold,ff_hot,sf_cold,fs_hot`` read every bit right at ss_cold and
-   sf_cold, but 140 bits wrong at ff_hot and 86 at fs_hot. At ff_hot almost
-   every read returns the complement of the word written, and a row reads
-   differently after its complement is written, so the writes take effect
-   and the reads are inverted. A single read of a stored 1 in the sense
-   bench at ff_hot decides correctly, with the word line on for 0.84 ns
-   before the strobe. The cause in the core is not found yet, and the row
-   function stands in signoff/pending.
-
-Read energy over the limit after the data-line precharge (open)
-   The precharge of DL and DLB raised the read energy at tt and 1.8 V from
-   10.3 pJ to 11.3 pJ (``signoff sim macro --corner tt``), against the
-   specification's 11 pJ. The data lines now swing from the supply to the
-   clamp level in every read. The bias alone draws about 64 uA at all
-   times, about 2.3 pJ a cycle at 1.8 V, and is the first place to save.
-
-Data lines still falling at the strobe at 1.8 V (open)
-   At tt and 1.8 V the timing chain raises SAE 1.2 ns after SEN. The
-   bitlines and data lines start at the supply and must fall to the clamp
-   level, about 1.2 V at 1.8 V, so they are still slewing when the latch
-   fires, and the decision follows the transient rather than the branch
-   currents. A single read traced at tt shows DL falling at about
-   0.2 V/ns at the strobe. At ss, 0 C and 1.3 V the clamp level is 1.17 V,
-   the data lines settle 2.5 ns before SAE, and the decision follows the
-   current. The sense bench's figures at 1.8 V and above are therefore not
-   yet offsets of a settled amplifier. The fix is a strobe delay that does
-   not shrink with the supply, for example a stage biased from VBP.
-
-Trim step smaller than planned (open)
-   ``sense`` measures an LSB of 0.10 to 0.16 uA at ss_cold and 0.12 to
-   0.14 uA at sf_cold (``signoff sim sense --corner ss_cold,sf_cold
-   --samples 2``), against a target of 0.5 uA. The unit sources sit on VBP
-   with only the 0.13 V between the supply and the clamp level across them
-   and their switch, so they work in triode and give less than their
-   saturated share of the load current. The same run shows a residual of
-   1.04 to 1.08 uA at sf_cold, over the specification's 1 uA, with a code of
-   3 or 4 found for a raw offset of 0.2 uA. The residual is listed in
-   signoff/pending.
-
-Review cases at ss_cold and sf_cold
------------------------------------
-
-These runs were made with ``signoff sim cell snm sa_loop startup --corner
-ss_cold,sf_cold --samples 2`` and ``signoff sim sense --corner
-ss_cold,sf_cold --samples 2``. Each range spans the nominal run and two
-mismatch samples.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Figure
-     - ss_cold
-     - sf_cold
-   * - R1
-     - ``loop_gain``
-     - 0.376 to 0.381
-     - 0.376 to 0.383
-   * - R1
-     - ``v_dl`` (V)
-     - 1.12 to 1.14
-     - 1.11 to 1.14
-   * - R1
-     - ``vdsat_margin_mv``, the data-line load in both
-     - 73 to 99
-     - 85 to 116
-   * - R2
-     - ``lsb_ua``
-     - 0.10 to 0.16
-     - 0.12 to 0.14
-   * - R2
-     - ``settle_ns`` of ``startup``
-     - 137 to 183
-     - 142 to 185
-   * - R4
-     - ``iread_ua`` at 0 and 85 C
-     - 12.2 to 14.3
-     - 14.8 to 16.8
-   * - R4
-     - ``mux_drop_mv`` at 0 and 85 C
-     - 52 to 63
-     - 112 to 223
-
-Every device of the clamp stack keeps more than 50 mV above saturation at
-both corners, and the loop gain stays near 0.38, so the cross-coupled clamp
-of the plan stands without the replica bias. The mux leg at sf, 0 C drops
-157 to 223 mV with one cell's current, more than the 0.15 V that the review
-case R4 allows for twice that current, because the slow pfet carries the
-current alone at the clamp level (open). Start-up at ss_cold comes within
-17 ns of the specification's 200 ns in one mismatch sample.
+Timing bench measured a signal it did not save
+   ``timing`` measured ``v(sel1)`` without saving it and every run was void.
+   SEL1 is now in its save list.
 
 Benches
 -------
@@ -165,32 +285,13 @@ Vectors lost between plots
    ``tran``. A bench that runs several transients prints its figures from
    each plot before it starts the next one.
 
-Core benches over their time limit
-   With a 50 ps step ceiling the core's transient ran at 50 ps steps
-   throughout. ``macro`` at tt had used 23 CPU minutes without finishing its
-   2.1 us, and a 60 ns piece of it took 94 s. The core benches now give
-   ``tran`` a 1 ns step and let the truncation error set the step. ngspice
-   also lowers the truncation tolerance to 1 wherever XSPICE devices are
-   present, and its default sparse solver spent 38% of the time in
-   factoring, so every run now uses KLU with ``xtrtol=7``. A 220 ns piece
-   of ``macro`` at tt took 370 s before these options and 55 s after; the
-   options were not compared on a whole run. The first four reads of the
-   pattern, which only read back the word just written, were dropped, and
-   the bench sequences allow 21 cycles for calibration, which the logic
-   finishes in 19 at every corner. With the 1 ns step ``access`` reads
-   up to 0.26 ns more than with 0.5 ns (4.71 against 4.45 ns at tt, 0 C),
-   because the output's crossing is interpolated over coarser points; the
-   access rows keep more than 3.8 ns of margin where they are measured.
+Inner nodes of the drawn slice
+   The extracted slice is flat, so a probe such as
+   ``xslice0.xcolumn.xcell15.q`` becomes ``xslice0.xcolumn_xcell15_q``. The
+   sense bench writes such probes in the flat form wherever the netlist from
+   signoff holds the drawn slice.
 
-Sense bench too slow for its samples
-   The first sense bench simulated four slices with the timing chain,
-   decoders and the logic through d_cosim, one process a transient. Its
-   calibration transient alone took over 100 s, and a sample needed about
-   ten of them, against 130 samples in a run. The timing chain costs about
-   four times the slice's own devices per cycle. The bench now simulates
-   one slice, characterises the corner's control edges once in a short run
-   with the real timing chain, replays them from sources, keeps one ngspice
-   process open through its pipe, and does one read a transient with a
-   binary search. It follows the calibration logic's search itself, so the
-   logic does not run in this bench; ``macro`` and ``access`` run the logic
-   on transistors. In the CI run a sample took 58 s of CPU on average.
+Slice bench timed an edge that was not there
+   ``slice`` timed the output's first rise after the strobe, but the output
+   could already be high, so the measure failed and voided the run. It now
+   times the fall in the read of 0, which always follows a read of 1.

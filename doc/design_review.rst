@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working cases by hand from the kit's model cards and Liberty tables. A second
-set of cases, S1 and S2, came from a later reading of the plan. Each row below
-gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. A run named here is one that CI makes unless the
-row says otherwise.
+set of cases, S1 and S2, came from a later reading of the plan. The first cut
+was then reviewed on its netlists and CI run (V1 to V9), and the revised
+sense path on its rules (W1 to W5). Each row below gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A run named here is one that CI makes unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +126,156 @@ row says otherwise.
      - The sense bench also reads the residual with codes found at the
        opposite ends of the temperature and supply ranges, held to 1 uA by
        a project row.
-     - Not built yet. The sense bench does not yet read with codes found
-       at the other end of the ranges, and the case stands in the pending
-       list as residual_cross.
+     - ``make residual-cross``, outside CI, runs the sense bench with
+       those reads. Codes found at the far temperature end read up to
+       2.2 uA and at the far supply end up to 2.1 uA, so the case is open in
+       the pending list as residual_cross, with the recalibration request
+       that keeps the stored data not yet built.
    * - S2
      - Released one cycle after the supply settles, the search could decide
        the sign before the bias has started.
      - serious
-     - The logic waits 12 cycles (240 ns) after reset release before its
-       first decision, against a bias start-up limit of 200 ns, and RST_N
-       must stay low until the supply is valid.
+     - The logic waits 8 cycles (160 ns) after reset release before its
+       first decision, and RST_N must stay low until the supply is valid.
+       The bias settles within 107 to 150 ns of the supply at every corner
+       (``startup``).
      - ``macro`` releases reset two cycles after its supply ramp ends (row
        calibration_cycles); the search test checks READY within 40 cycles.
+   * - V1
+     - With ``xtrtol=7`` and a 1 ns step ceiling the latch is integrated too
+       coarsely. The access bench at fs, 85 C and 1.3 V read Q0 stuck at 0
+       with the latch 21 mV the right way at the strobe, and calibration set
+       a mismatch-free amplifier to 01011.
+     - serious
+     - Every bench runs with ``trtol=1`` and no loosened tolerance. A
+       convergence run outside CI halves the tolerance and the step ceiling
+       again at tt and fs_hot and records each figure's move.
+     - Rows function and read_access at the hot corners;
+       ``make convergence``, recorded in the design notes.
+   * - V2
+     - The clamp level is set from ground, so at 1.8 and 1.95 V each read
+       drags the data lines and bitlines 0.8 to 1.1 V down from the supply
+       while the inverter chain brings the strobe sooner. The raw offset then
+       read 11 to 17 uA.
+     - serious
+     - The clamp gates sit on VCG, a replica in ``vicsa_bias`` that holds
+       the data lines about 0.25 V under the supply at every supply, so a
+       read moves them by that much. The strobe follows SEN through four
+       stages starved from VBP, so its delay does not shrink with the
+       supply.
+     - ``sense`` prints ``settle_ua``, the move of the decision point for a
+       strobe 0.5 ns later, at every corner. It reads 0.02 to 0.63 uA, over
+       the 0.1 uA aimed at in several samples, which the design notes list
+       as open; row residual_offset.
+   * - V3
+     - Trim units squeezed into the 0.13 to 0.17 V between the supply and the
+       data line gave an LSB of 0.05 to 0.31 uA at the cold corners, too
+       small for raw offsets of 3 to 4 uA.
+     - serious
+     - The units inject into the diode nodes X, which sit near 0.7 V at
+       every supply, through small switches, and an idle unit's current is
+       dumped to ground so that its switch leaks nothing. Every weight is
+       built of equal 1 um by 2.2 um units.
+     - ``sense`` prints ``lsb_ua`` and ``full_scale_ua`` at every corner;
+       row residual_offset.
+   * - V4
+     - The load (8 uA) is below the cell current (11.6 to 18.8 uA at 1.3 V),
+       so a read turns the read side's clamp off and the amplifier works as
+       a voltage latch.
+     - serious
+     - The loads carry 39 to 55 uA at 1.3 V, 1.7 to 3.2 times the cell
+       current, and the units are scaled to keep the LSB.
+     - ``cell`` prints ``idle_ratio`` and ``read_fraction`` at every corner.
+   * - V5
+     - Read energy had no margin (10.97 pJ against 11 pJ), and the bias drew
+       64 uA at all times.
+     - serious
+     - Not fixed. The bias now carries the VBP diode that start-up needs
+       (W3), and the loads carry 1.5 times the cell current (V4), so the
+       amplifiers take most of the energy. The macro bench prints the energy
+       of each supply domain, and the row stands in the pending list.
+     - Row read_energy; ``macro`` prints the energy of each supply domain.
+   * - V6
+     - The sense bench's margin search saturated, so ``margin_ua`` was
+       missing in 5 of 50 samples.
+     - minor
+     - The margin search steps out from a guess, doubling its step until
+       the decision flips, up to 130 uA, and its meter reads the current at
+       the strobe.
+     - Row margin_sigma, 50 samples, none missing.
+   * - V7
+     - The mux leg dropped 157 to 223 mV at sf and 0 C with one cell's
+       current, against 150 mV for twice that current.
+     - minor
+     - The mux pfet is 8 um by 0.35 um in two fingers, and the data lines
+       sit higher, so it drops 46 to 81 mV at twice the cell current.
+     - ``cell`` prints ``mux_drop_mv`` at every corner.
+   * - V8
+     - Standby draws 24.4 uA at ff, 85 C and 1.3 V, against the 500 nA
+       stretch row, because the bias never turns off.
+     - minor
+     - Not fixed. A sleep mode that stops the bias and keeps the codes
+       comes after the specification is built.
+     - Stretch row standby_current, printed unmet.
+   * - V9
+     - The decks took the standard cells by an absolute kit path, the
+       d_cosim adaptor sat apart from the benches, four decks printed no CPU
+       time, and ``make sim`` ended in a make error whenever a row missed.
+     - minor
+     - Kit paths come from ``PDK_ROOT``, the adaptor is under ``benches/``,
+       every deck prints its CPU time, and ``make sim`` fails only when a
+       simulation fails.
+     - The CI log's CPU table; ``make check`` tests of the decks and of
+       ``make sim``'s exit.
+   * - W1
+     - A strobe held later at high supply falls outside the chain's other
+       windows. At ff_hot the word line and SEN would close before it, and
+       a doubled chain would end past CLK high at ss and 0 C.
+     - serious
+     - Four current-starved stages, biased from a mirror of VBP, set the
+       strobe's delay after SEN, and every window closes from taps behind
+       the strobe on the same chain.
+     - ``timing`` prints each window's opening, closing and spacing at every
+       corner (row window_order, at 1.3 and 1.95 V).
+   * - W2
+     - Each read couples the data lines' swing into VBP, calibration strobes
+       every cycle while writes never enable the amplifiers, so the first
+       read after writes sees VBP 4 to 6 mV off.
+     - serious
+     - Load and trim gates stay on VBP, the branches are enabled by series
+       switches, and the amplifiers are enabled in every active cycle
+       (writes too, with the columns deselected). VBP carries about 5 pF of
+       load gates and no added capacitor, because start-up (W3) allows no
+       more.
+     - ``macro`` prints V(VBP) at each strobe in calibration and after
+       writes: in CI it spread by 0.3 to 0.7 mV over calibration and sat
+       0.1 to 1.0 mV lower after writes. A read itself moves VBP by 4 to
+       17 mV (``sense`` prints ``vbp_move_mv``), the same in calibration and
+       in use.
+   * - W3
+     - A reference of a few uA cannot settle the 8 pF of load gates on VBP
+       within the 200 ns start-up row.
+     - serious
+     - The VBP diode keeps about 0.2 mS, the loads use L = 1 um so that
+       their gates load VBP less, and VBP has no added capacitor.
+     - Row bias_startup at every corner; the planted fault that lengthens
+       the loads shows the row catching a slower VBP.
+   * - W4
+     - Each trial code was tested in the read in which it was set, about
+       4 ns after the edge against a 4.6 ns strobe at ss_cold, so a new bit
+       counted at a fraction of its weight.
+     - serious
+     - The logic samples Q and updates T on the falling edge, half a cycle
+       before the read that tests the code. The sense bench switches codes
+       at that time.
+     - ``sense`` at every corner; ``macro`` and ``access`` with the logic
+       acting; the search test in ``make check``.
+   * - W5
+     - The CI budgets did not survive ``trtol=1``: macro runs of over 20
+       CPU minutes and access runs of about 10.
+     - serious
+     - Simulated time was cut (ramp 20 ns, first edge 30 ns, 64 accesses in
+       the macro pattern, 6 in the access pattern), never the tolerance.
+       Budgets were set from one trtol=1 run of each core bench, and the
+       total is stated in the design notes.
+     - The CI log's CPU table and wall time.

@@ -188,5 +188,39 @@ class CrossTest(unittest.TestCase):
                 sense.header_temperature(path)
 
 
+class DrawnSliceTest(unittest.TestCase):
+
+    def bench(self, folder, netlist_text):
+        header = os.path.join(folder, "header.spice")
+        netlist = os.path.join(folder, "cells.spice")
+        with open(header, "w") as handle:
+            handle.write("* tt\n.temp 27\n")
+        with open(netlist, "w") as handle:
+            handle.write(netlist_text)
+        return sense.Bench(os.path.join(os.path.dirname(__file__), ".."), folder, header, netlist, 1.8)
+
+    def test_schematic_slice_keeps_the_levels(self):
+        print("with no drawn slice in the netlist, the bench includes the slice and column levels")
+        with tempfile.TemporaryDirectory() as folder:
+            bench = self.bench(folder, ".subckt vicsa_sa DL DLB\n.ends\n")
+            lines = bench.includes()
+            self.assertTrue(any(line.endswith("spice/vicsa_slice.sp") for line in lines))
+            self.assertTrue(any(line.endswith("benches/include/vicsa_sense.sp") for line in lines))
+
+    def test_drawn_slice_replaces_the_levels_and_flattens_probes(self):
+        print("with the drawn slice, its levels are left out and inner probes use flat names")
+        with tempfile.TemporaryDirectory() as folder:
+            bench = self.bench(folder, ".SUBCKT vicsa_slice WL0 DL\nX0 xcolumn_xcell15_q WL0 DL DL nfet\n.ends\n")
+            lines = bench.includes()
+            self.assertFalse(any(line.endswith("spice/vicsa_slice.sp") for line in lines))
+            self.assertFalse(any(line.endswith("spice/vicsa_column.sp") for line in lines))
+            copy = os.path.join(folder, "vicsa_sense.sp")
+            self.assertIn(f".include {copy}", lines)
+            with open(copy) as handle:
+                text = handle.read()
+            self.assertIn("v(xslice0.xcolumn_xcell15_q)", text)
+            self.assertNotIn("xslice0.xcolumn.xcell15", text)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -13,7 +13,11 @@ from vicsa.waves import WaveError, column, read_table
 
 PERIOD = 20e-9
 FIRST_EDGE = 6e-9
-CHARACTERISED = 12e-9
+
+# Span after the edge in which every control must open and close. It is the
+# cycle less 2 ns, since with mismatch the windows at ss, 0 C and 1.3 V can
+# close a little after CLK falls.
+CHARACTERISED = 18e-9
 TRIM_FULL_SCALE = 15
 LATE_STROBE = 0.5e-9
 
