@@ -130,6 +130,18 @@ Comparator too slow on the drawn slice
    reads the last window closing 9.48 ns after the edge at ss, 0 C and 1.3 V,
    within CLK high.
 
+Residual offset over the limit at fs_hot (open)
+   In the CI run with the drawn slice, one of 80 runs read a residual of
+   1.16 uA (fs_hot, sample 6), and two more fs_hot samples read 0.91 and
+   0.97 uA. Each of them has a decision point that moves 0.6 to 0.7 uA for a
+   strobe 0.5 ns later: at 85 C the starved stages run faster while the X
+   nodes settle no faster, so fs_hot leaves the amplifier the least time
+   (SAE 2.3 ns after SEN). The three recorded attempts at this row are the
+   first cut (0.04 to 12.6 uA), the replica-clamp amplifier before its
+   comparator was buffered (up to 1.85 uA on the schematic) and this design
+   (0.004 to 1.16 uA). A later strobe at the hot corners, without a later
+   last window at ss and 0 C, is the next step.
+
 Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
    0.5 ns later. In the CI run, on the extracted slice, it reads 0.001 to

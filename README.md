@@ -54,7 +54,7 @@ The model of the read-error rate is not built yet.
 | Bits written and read back | at least 128 | 128 | macro | extracted slice |
 | Calibration cycles | at most 40 | 14 at every corner | macro | extracted slice |
 | Read access at 1.3 V | at most 10 ns | 5.12 to 8.30 ns | access, 0 and 85 C | extracted slice |
-| Residual offset after trim | at most 1 uA | 0.004 to 1.16 uA | sense, 16 samples a corner | extracted slice |
+| Residual offset after trim | at most 1 uA | 0.004 to 1.16 uA; over the limit in 1 of 80 runs, at fs_hot | sense, 16 samples a corner | extracted slice |
 | Offset before trim (reported) | | 0.01 to 4.26 uA | sense | extracted slice |
 | Trim step (LSB) | 0.3 to 0.8 uA | 0.32 to 0.68 uA | sense | extracted slice |
 | Margin sigma at 1.3 V (stretch) | | 0.78 uA, none missing | sense, tt, 50 samples | extracted slice |
@@ -67,10 +67,9 @@ The model of the read-error rate is not built yet.
 | Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 100 uA | standby | extracted slice |
 | Slice DRC, LVS, extraction and read and write | clean, match, 0 bits wrong | passed | signoff/vicsa_slice.toml | extracted slice |
 
-The residual row shows the run that this revision replaced: one sample at ss_cold could not
-be read because its timing windows closed after the bench's span, and that span is now
-longer. The read energy is over the limit and stands in `signoff/pending` with the other
-open items; the Design notes under `doc/` describe each of them, and the Design review
+The residual offset misses in one sample at fs_hot, where the decision is still moving at
+the strobe, and the read energy is over the limit; both stand in `signoff/pending` with
+the other open items; the Design notes under `doc/` describe each of them, and the Design review
 lists the faults found in the plan with their fixes.
 
 ![The drawn slice: 16 cells above their periphery, the amplifier below](doc/vicsa_slice_layout.png)
