@@ -21,10 +21,16 @@ Latches integrated too coarsely
 Convergence
    ``make convergence`` runs ``access`` and ``sense`` at tt and fs_hot, two
    mismatch samples, as configured and again with ``-D trtol=0.5 -D
-   step_scale=0.5``, and lists how far each figure moves. On the first
-   trtol=1 revision of this design the access times moved by -0.45% to
-   +0.10%. The run on the final amplifier is recorded under "Runs outside CI"
-   below.
+   step_scale=0.5``, and lists how far each figure moves. On the drawn slice
+   and the final amplifier (``make convergence JOBS=7``) the access times
+   moved by -0.32% to +0.16% (at most 0.02 ns), the residuals by at most
+   0.017 uA, the LSB by at most 2%, the settling figure by at most 0.013 uA
+   and the margin by at most 0.012 uA; the raw offset of one sample moved by
+   0.09 uA, under its search's 0.15 uA resolution. Every move is far under
+   its row's margin. Two access runs of the halved pass, the tt mismatch
+   samples, were stopped at the bench's 20-minute limit while CI ran beside
+   them, so they were not compared, and ``tools/convergence.py`` reported
+   the pass as failed for that reason.
 
 CPU budget
    One trtol=1 run of each core bench set the budget: ``macro`` 16 to 18 CPU
@@ -180,12 +186,12 @@ Read energy over the limit (open)
 
 VBP moved by each read
    The data lines fall about 0.25 V at SEN and couple into VBP through the
-   loads, so ``sense`` reads VBP 4 to 17 mV lower at the strobe than before
-   SEN. Holding that under 1 mV would take over 100 pF on VBP, which the
+   loads, so ``sense`` reads VBP 4.8 to 17.3 mV lower at the strobe than
+   before SEN. Holding that under 1 mV would take over 100 pF on VBP, which the
    start-up row does not allow. The amplifiers run in every active cycle, so
-   the kick is the same in calibration and in use, and the macro bench reads
-   V(VBP) at the strobes within 0.7 mV over calibration and within 1.0 mV of
-   that after writes.
+   the kick is the same in calibration and in use, and in CI the macro bench
+   read V(VBP) at the strobes within 0.74 mV over calibration and within
+   1.04 mV of that after writes.
 
 Residual with codes found elsewhere (open)
    ``make residual-cross`` reads the residual with codes found at the far end

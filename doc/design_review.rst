@@ -248,9 +248,9 @@ A run named here is one that CI makes unless the row says otherwise.
        load gates and no added capacitor, because start-up (W3) allows no
        more.
      - ``macro`` prints V(VBP) at each strobe in calibration and after
-       writes: in CI it spread by 0.3 to 0.7 mV over calibration and sat
-       0.1 to 1.0 mV lower after writes. A read itself moves VBP by 4 to
-       17 mV (``sense`` prints ``vbp_move_mv``), the same in calibration and
+       writes: in CI it spread by 0.34 to 0.74 mV over calibration and sat
+       0.10 to 1.04 mV lower after writes. A read itself moves VBP by 4.8 to
+       17.3 mV (``sense`` prints ``vbp_move_mv``), the same in calibration and
        in use.
    * - W3
      - A reference of a few uA cannot settle the 8 pF of load gates on VBP

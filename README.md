@@ -56,26 +56,27 @@ The model of the read-error rate is not built yet.
 | Read access at 1.3 V | at most 10 ns | 5.12 to 8.30 ns | access, 0 and 85 C | extracted slice |
 | Residual offset after trim | at most 1 uA | 0.004 to 1.16 uA; over the limit in 1 of 80 runs, at fs_hot | sense, 16 samples a corner | extracted slice |
 | Offset before trim (reported) | | 0.01 to 4.26 uA | sense | extracted slice |
-| Trim step (LSB) | 0.3 to 0.8 uA | 0.32 to 0.68 uA | sense | extracted slice |
+| Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.32 to 0.68 uA | sense | extracted slice |
 | Margin sigma at 1.3 V (stretch) | | 0.78 uA, none missing | sense, tt, 50 samples | extracted slice |
 | Read energy | at most 11 pJ | 15.5 pJ | macro, tt, 1.8 V | extracted slice |
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 23.9 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
 | Clamp loop gain | at most 0.9 | 0.066 to 0.098 | sa_loop | schematic |
 | Bias start-up | at most 200 ns | 115 to 146 ns | startup | schematic |
-| Window order within CLK high | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
+| Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
 | Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 100 uA | standby | extracted slice |
 | Slice DRC, LVS, extraction and read and write | clean, match, 0 bits wrong | passed | signoff/vicsa_slice.toml | extracted slice |
 
 The residual offset misses in one sample at fs_hot, where the decision is still moving at
-the strobe, and the read energy is over the limit; both stand in `signoff/pending` with
-the other open items; the Design notes under `doc/` describe each of them, and the Design review
-lists the faults found in the plan with their fixes.
+the strobe, and the read energy is over the limit. Both stand in `signoff/pending` with the
+other open items. The Design notes under `doc/` describe each of them, and the Design
+review lists the faults found in the plan with their fixes.
 
 ![The drawn slice: 16 cells above their periphery, the amplifier below](doc/vicsa_slice_layout.png)
 
 The layout plots are drawn by `tools/plot_layout.py` from the GDS that `make layout` writes,
-and the macro plot by `tools/plot_macro.py` (it needs matplotlib) from a macro table.
+and the macro plot by `tools/plot_macro.py` (it needs matplotlib) from the macro table at tt
+of the same CI run.
 
 ![The macro bench at tt: READY after calibration, then the pattern on Q3 to Q0](doc/macro_tt.png)
 
@@ -94,7 +95,7 @@ make check    # build, then run the logic's search test and the Python tests
 they miss, and it fails only when a simulation fails or gives no figures. The sign-off
 command `signoff` is a tool that the project needs: `signoff run signoff/vicsa.toml` signs
 off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. In CI the two took
-43 minutes on 8 cores, 40 CPU minutes per core at best. The last line of each is the
+39 minutes on 8 cores, 36 CPU minutes per core at best. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
