@@ -195,10 +195,12 @@ VBP moved by each read
 
 Residual with codes found elsewhere (open)
    ``make residual-cross`` reads the residual with codes found at the far end
-   of the temperature range and of the supply range. Over four samples a
-   corner it read up to 2.2 uA at ff_hot with codes found at 0 C, and up to
-   2.1 uA at sf_cold with codes found at 1.95 V. A recalibration request that
-   keeps the stored data is not built.
+   of the temperature range and of the supply range. On the drawn slice, over
+   four samples a corner, codes found at the far supply end read up to
+   1.76 uA at ff_hot (found at 1.3 V) and 1.46 uA at fs_hot (found at
+   1.95 V), and codes found at the far temperature end up to 0.92 uA. On the
+   schematic amplifier before its last two changes the same run read up to
+   2.2 uA. A recalibration request that keeps the stored data is not built.
 
 Crossed corners
 ---------------

@@ -127,10 +127,10 @@ A run named here is one that CI makes unless the row says otherwise.
        opposite ends of the temperature and supply ranges, held to 1 uA by
        a project row.
      - ``make residual-cross``, outside CI, runs the sense bench with
-       those reads. Codes found at the far temperature end read up to
-       2.2 uA and at the far supply end up to 2.1 uA, so the case is open in
-       the pending list as residual_cross, with the recalibration request
-       that keeps the stored data not yet built.
+       those reads. On the drawn slice codes found at the far supply end
+       read up to 1.76 uA and at the far temperature end up to 0.92 uA, so
+       the case is open in the pending list as residual_cross, with the
+       recalibration request that keeps the stored data not yet built.
    * - S2
      - Released one cycle after the supply settles, the search could decide
        the sign before the bias has started.
