@@ -60,7 +60,8 @@ cdlb dlb 0 6f
 .control
 op
 
-* Headroom of each device in the branch, Vds - Vdsat
+* Headroom of each device in the branch, Vds - Vdsat, then the room left
+* for the trim units over the X node and the enable switch's drop
 let load_l = abs(@m.xamp.xmll.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmll.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let load_r = abs(@m.xamp.xmlr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmlr.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let clamp_l = abs(@m.xamp.xmcl.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmcl.msky130_fd_pr__pfet_01v8_lvt[vdsat])

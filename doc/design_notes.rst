@@ -77,8 +77,9 @@ pfet comparator stuck at 1.3 V
 
 Trim switches leaking into the X nodes
    At ff and fs, 85 C, an idle unit pushed its node up to the supply, and its
-   off switch leaked about 0.4 uA at 1.3 V and 1.5 uA at 1.95 V into the trim
-   side, so flipping the sign bit alone moved the trip point by twice that. A
+   off switch leaked into the trim side: a DC sweep at fs, 85 C and 1.3 V read
+   0.36 uA with every unit off, and in ``sense`` at ff_hot the sign bit and
+   the half unit together moved the trip point by 3.9 uA. A
    dump switch now takes an idle unit's current to ground, which leaves its
    node below TRIM; a DC sweep at fs_hot reads 0.000 uA for code 0 of either
    sign.
@@ -91,8 +92,8 @@ Sign bit moving the trip through capacitance
 
 LSB larger than planned
    Narrow pfets carry more current per width, so units of 1.2 and 1.45 um by
-   1.5 um gave an LSB of 0.8 to 1.2 uA. Every weight is built of equal units
-   of 1 um by 2.2 um, and the LSB reads 0.36 to 0.62 uA.
+   1.5 um gave an LSB of 0.7 to 1.2 uA. Every weight is built of equal units
+   of 1 um by 2.2 um, and in CI the LSB read 0.32 to 0.68 uA.
 
 X nodes idling apart
    The X equalizer was a pfet gated by SEN. The X nodes idle near 0.4 V, where

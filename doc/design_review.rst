@@ -244,8 +244,8 @@ A run named here is one that CI makes unless the row says otherwise.
      - serious
      - Load and trim gates stay on VBP, the branches are enabled by series
        switches, and the amplifiers are enabled in every active cycle
-       (writes too, with the columns deselected). VBP carries about 5 pF of
-       load gates and no added capacitor, because start-up (W3) allows no
+       (writes too, with the columns deselected). VBP carries an estimated
+       5 pF of load gates and no added capacitor, because start-up (W3) allows no
        more.
      - ``macro`` prints V(VBP) at each strobe in calibration and after
        writes: in CI it spread by 0.34 to 0.74 mV over calibration and sat

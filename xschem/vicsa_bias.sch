@@ -20,11 +20,11 @@ T {sets the current} 1240 -260 0 0 0.15 0.15 {}
 T {Clamp gate replica} -400 -20 0 0 0.3 0.3 {}
 T {the load's headroom, a current of the
 reference through the same resistor type} 40 140 0 0 0.15 0.15 {}
-T {clamp replica at the clamp's
+T {clamp replica near the clamp's
 current density, own n-well} 340 140 0 0 0.15 0.15 {}
 T {replica current, five times MN1's} 640 140 0 0 0.15 0.15 {}
 T {holds the clamp gates while the
-X nodes fall at SEN, about 0.8 pF} 940 140 0 0 0.15 0.15 {}
+X nodes rise at SEN, about 0.8 pF} 940 140 0 0 0.15 0.15 {}
 T {Start-up} -400 380 0 0 0.3 0.3 {}
 T {pulls VBP down while ST is high} 40 540 0 0 0.15 0.15 {}
 T {weak pull-up of ST, about 0.1 uA} 340 540 0 0 0.15 0.15 {}

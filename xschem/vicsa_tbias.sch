@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {one forty-third of a data-line load, 1.2 uA at tt} 340 40 0 0 0.2 0.2 {}
+T {a data-line load's W/L over 43} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2
 W=1
 L=1

@@ -42,8 +42,9 @@ dummy read in every cycle.
 
 ## Results
 
-Each figure below was printed by the `signoff run` that CI made on a clean clone of this
-revision, and a range covers the corners, temperatures and mismatch samples of that run.
+Each figure below was printed by the `signoff run` that CI made on a clean clone, with the
+circuits and benches of this revision, and a range covers the corners, temperatures and
+mismatch samples of that run.
 The column "from" says whether the bench simulated the extracted slice or schematics only.
 The model of the read-error rate is not built yet.
 
