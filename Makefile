@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 COSIM := build/cosim/vicsa_cal_cosim.so
-VECTORS := $(foreach bench,macro access standby,build/bench/$(bench)_vectors.txt)
+VECTORS := $(foreach bench,macro access standby recal,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate clean
 
 all: netlists build/vicsa_sa_cut.spice cosim vectors layout
 
@@ -120,6 +120,19 @@ residual-cross: all
 	VICSA_SENSE_CROSS=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	  --samples $(CROSS_SAMPLES) -j $(JOBS) --out $(CROSS_OUT) | tee $(CROSS_OUT).log
 	@$(PYTHON) tools/sim_status.py $(CROSS_OUT).log sense
+
+# Calibrate at one end of the supply range, write, step every supply to the
+# other end, request a new search and read the words back, at typical.
+# Outside CI. RECAL_AT="--at vdd_start=1.95 --at vdd_end=1.3" runs the
+# opposite step.
+RECAL_AT ?=
+RECAL_OUT ?= build/recal
+
+recalibrate: all
+	@mkdir -p $(dir $(RECAL_OUT))
+	signoff sim benches/recal.toml recal --corner tt --samples 0 -j $(JOBS) $(RECAL_AT) --out $(RECAL_OUT) \
+	  | tee $(RECAL_OUT).log
+	@$(PYTHON) tools/sim_status.py $(RECAL_OUT).log recal
 
 check: check-logic check-python
 

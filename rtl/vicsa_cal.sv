@@ -7,6 +7,7 @@ module vicsa_cal #(
 ) (
   input  logic        CLK,
   input  logic        RST_N,
+  input  logic        REQ,
   input  logic [3:0]  Q,
   output logic        CAL,
   output logic [19:0] T,
@@ -83,6 +84,19 @@ module vicsa_cal #(
             READY <= 1'b1;
           end else begin
             state <= state_t'(state + 3'd1);
+          end
+        end
+
+        // Search again on request, from the reset state
+        DONE: begin
+          if (REQ) begin
+            state      <= WAIT;
+            wait_count <= '0;
+            bit_index  <= 2'd3;
+            sign       <= '0;
+            for (int k = 0; k < 4; k++) magnitude[k] <= '0;
+            CAL        <= 1'b1;
+            READY      <= 1'b0;
           end
         end
 

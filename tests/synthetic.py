@@ -70,3 +70,35 @@ def write_table(table, path):
         handle.write(" ".join(names) + "\n")
         for row in zip(*(table[name] for name in names)):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def recal_table(accesses, supplies=(1.3, 1.95), before=(0b00010, 0b10000, 0b01111, 0b11011),
+                after=(0b00011, 0b10001, 0b01110, 0b11010), ready_delay_edges=None, flip=None):
+    """A table as the recalibration bench writes it.
+
+    Every supply ramps from supplies[0] to supplies[1] where the sequence
+    says, and every voltage but V(VBP) follows it. READY falls at the falling
+    edge that samples REQ and returns ready_delay_edges later (default
+    RECAL_EDGES); T holds the codes before until READY falls, 0 during the
+    search, and the codes after once READY is back.
+    """
+    table = core_table(accesses, supply=1.0, codes=before, flip=flip)
+    time = table["time"]
+    start, stop = (moment * 1e-9 for moment in pattern.recal_ramp_ns(accesses))
+    level = np.interp(time, [start, stop], supplies)
+    for name in table:
+        if name.startswith("v(") and name != post.BIAS:
+            table[name] = table[name] * level
+
+    if ready_delay_edges is None:
+        ready_delay_edges = pattern.RECAL_EDGES
+    restart = (pattern.request_ns(accesses)[0] + pattern.PERIOD_NS / 2 - pattern.SETTLE_NS) * 1e-9 + 0.3e-9
+    back = restart + ready_delay_edges * pattern.PERIOD_NS * 1e-9
+    searching = (time >= restart) & (time < back)
+    table["v(ready)"][searching] = 0.0
+    for k, code in enumerate(after):
+        for position, name in enumerate(post.TRIM_BITS[k]):
+            bit = (code >> (4 - position)) & 1
+            table[name][searching] = 0.0
+            table[name][time >= back] = level[time >= back] * bit
+    return table

@@ -50,6 +50,20 @@ class CoreDeckTest(unittest.TestCase):
                 self.assertIn(f"i(v{domain})", written)
 
 
+    def test_recal_deck(self):
+        print("the recalibration deck steps its supplies and stops where its sequence says")
+        deck = read("benches/recal.sp")
+        accesses = pattern.recal_accesses()
+        start, stop = pattern.recal_ramp_ns(accesses)
+        ramps = re.findall(r"pwl\(0 0 ([0-9.]+)n \{vdd_start\} ([0-9.]+)n \{vdd_start\} ([0-9.]+)n \{vdd_end\}\)", deck)
+        self.assertEqual(len(ramps), 6)
+        self.assertEqual({tuple(float(moment) for moment in ramp) for ramp in ramps}, {(pattern.RAMP_NS, start, stop)})
+        stops = re.findall(r"^tran \$&ceiling ([0-9.]+)n 0 \$&ceiling$", deck, re.M)
+        self.assertEqual([float(moment) for moment in stops], [pattern.bench_stop_ns("recal")])
+        self.assertIn("$ROOT/build/bench/recal_vectors.txt", deck)
+        core = re.search(r"^xcore (.*)$", deck, re.M).group(1).split()
+        self.assertEqual(core[:6], ["vdd_bias", "vdd_amp", "vdd_array", "vdd_decode", "vdd_clock", "0"])
+
 
 class DeckRulesTest(unittest.TestCase):
 
@@ -104,7 +118,7 @@ class NumericsTest(unittest.TestCase):
 
     def test_core_decks_scale_their_ceiling(self):
         print("every transient of the core decks takes its ceiling from step_scale")
-        for bench in CORE_BENCHES + ["write"]:
+        for bench in CORE_BENCHES + ["recal", "write"]:
             deck = read(f"benches/{bench}.sp")
             lines = TRAN.findall(deck)
             self.assertTrue(lines, bench)

@@ -72,6 +72,55 @@ class AccessSequenceTest(unittest.TestCase):
         self.assertEqual({reads[index].data for index in slow}, {0x0, 0xF})
 
 
+class RecalSequenceTest(unittest.TestCase):
+
+    def setUp(self):
+        self.accesses = pattern.recal_accesses()
+
+    def test_reads_back_every_word(self):
+        print("the recalibration pattern reads back each of the 16 words it wrote, every output moving")
+        reads = replay(self.accesses)
+        for access, held in reads:
+            self.assertEqual(access.data, held, access)
+        self.assertEqual(sorted(access.row for access, _ in reads), list(range(16)))
+        self.assertEqual(len(reads) * pattern.WORD_BITS, 64)
+        for (before, _), (after, _) in zip(reads, reads[1:]):
+            self.assertEqual(before.data ^ after.data, 0xF)
+
+    def test_idle_around_the_request(self):
+        print("only idle cycles surround the request, through the ramp and the search")
+        operations = [access.op for access in self.accesses]
+        self.assertEqual(operations.count("request"), 1)
+        request = operations.index("request")
+        last_write = max(number for number, op in enumerate(operations) if op == "write")
+        first_read = operations.index("read")
+        self.assertTrue(last_write < request < first_read)
+        self.assertEqual(set(operations[last_write + 1:request] + operations[request + 1:first_read]), {"idle"})
+        self.assertEqual(first_read - request, pattern.RECAL_EDGES)
+
+    def test_request_after_the_ramp(self):
+        print("REQ rises after the supply ramp ends, and the ramp starts after the last write")
+        start, stop = pattern.recal_ramp_ns(self.accesses)
+        self.assertGreaterEqual(stop - start, 200.0)
+        last_write = max(index for index, access in pattern.schedule(self.accesses) if access.op == "write")
+        self.assertGreaterEqual(start, pattern.edge_ns(last_write + 1))
+        self.assertGreater(pattern.request_ns(self.accesses)[0], stop)
+
+    def test_req_column(self):
+        print("REQ is high for the request cycle alone, and never in the other sequences")
+        for name, sequence in pattern.SEQUENCES.items():
+            accesses = sequence()
+            lines = pattern.vector_lines(accesses)
+            column = lines[0].split()[1:].index("REQ") + 1
+            high = [float(line.split()[0]) * 1e9 for line in lines[1:] if line.split()[column] == "1s"]
+            if name == "recal":
+                request = pattern.request_ns(accesses)[0]
+                self.assertAlmostEqual(min(high), request, places=6)
+                self.assertLess(max(high), request + pattern.PERIOD_NS)
+            else:
+                self.assertEqual(high, [], name)
+
+
 class ScheduleTest(unittest.TestCase):
 
     def test_vectors_follow_the_schedule(self):

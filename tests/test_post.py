@@ -9,7 +9,7 @@ import unittest
 
 import numpy as np
 
-from tests.synthetic import core_table, write_table
+from tests.synthetic import core_table, recal_table, write_table
 from vicsa import pattern, post
 from vicsa.waves import WaveError
 
@@ -212,6 +212,54 @@ class StandbyTest(unittest.TestCase):
         self.assertEqual(standby["amp"], 0.0)
 
 
+class RecalTest(unittest.TestCase):
+
+    def setUp(self):
+        self.accesses = pattern.recal_accesses()
+
+    def test_known_answer(self):
+        print("a clean request reads 64 bits, 13 cycles and both sets of codes")
+        for supplies in [(1.3, 1.95), (1.95, 1.3)]:
+            table = recal_table(self.accesses, supplies=supplies)
+            fall, rise, cycles = post.recalibration(table, self.accesses)
+            self.assertEqual(cycles, 13)
+            self.assertAlmostEqual(rise - fall, 13 * pattern.PERIOD_NS * 1e-9, delta=0.1e-9)
+            self.assertEqual(post.recal_codes(table, self.accesses),
+                             ([0b00010, 0b10000, 0b01111, 0b11011], [0b00011, 0b10001, 0b01110, 0b11010]))
+            self.assertEqual(post.count_bits(table, self.accesses), (64, 0))
+            self.assertEqual(post.calibration_cycles(table), 14)
+
+    def test_wrong_bit_after_request(self):
+        print("a bit read wrong after the request is counted")
+        table = recal_table(self.accesses, flip=(5, 1))
+        self.assertEqual(post.count_bits(table, self.accesses), (64, 1))
+
+    def test_ready_late_or_stuck(self):
+        print("a READY that returns too late, or never falls, gives no figure")
+        post.recalibration(recal_table(self.accesses, ready_delay_edges=pattern.RECAL_EDGES), self.accesses)
+        with self.assertRaises(WaveError):
+            post.recalibration(recal_table(self.accesses, ready_delay_edges=pattern.RECAL_EDGES + 1),
+                               self.accesses)
+        with self.assertRaises(WaveError):
+            post.recalibration(recal_table(self.accesses, ready_delay_edges=0), self.accesses)
+
+    def test_missing_vectors(self):
+        print("a table without READY or a trim bit gives no figure")
+        table = recal_table(self.accesses)
+        del table["v(ready)"]
+        with self.assertRaises(WaveError):
+            post.recalibration(table, self.accesses)
+        table = recal_table(self.accesses)
+        del table["v(t3_4)"]
+        with self.assertRaises(WaveError):
+            post.recal_codes(table, self.accesses)
+
+    def test_needs_one_request(self):
+        print("a pattern without exactly one request is refused")
+        with self.assertRaises(ValueError):
+            post.recalibration(recal_table(self.accesses), pattern.macro_accesses())
+
+
 class CommandTest(unittest.TestCase):
 
     def run_post(self, bench, table):
@@ -245,6 +293,36 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(figures["bits_wrong"], "0")
         self.assertIn("vbp_cal_spread_mv", figures)
         self.assertIn("calibration strobe at", result.stdout)
+
+    def test_prints_recal_figures(self):
+        print("the post command prints the recalibration figures")
+        result = self.run_post("recal", recal_table(pattern.recal_accesses(), supplies=(1.95, 1.3)))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        self.assertEqual(figures["bits_read"], "64")
+        self.assertEqual(figures["bits_wrong"], "0")
+        self.assertEqual(figures["recal_cycles"], "13")
+        self.assertEqual(figures["trim_code_1_before"], "16")
+        self.assertEqual(figures["trim_code_1_after"], "17")
+
+    def test_garbled_recal_table_fails(self):
+        print("a garbled or missing recalibration table fails the post command")
+        table = recal_table(pattern.recal_accesses())
+        directory = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, directory)
+        write_table(table, os.path.join(directory, "recal.txt"))
+        with open(os.path.join(directory, "recal.txt")) as handle:
+            lines = handle.readlines()
+        lines[len(lines) // 2] = "1e-7 0.5 garbled\n"
+        with open(os.path.join(directory, "recal.txt"), "w") as handle:
+            handle.writelines(lines)
+        result = subprocess.run([sys.executable, "-m", "vicsa.post", "recal", "--dir", directory],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("bits_wrong", result.stdout)
+        result = self.run_post("recal", None)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("recal_cycles", result.stdout)
 
     def test_garbled_table_fails(self):
         print("a garbled table fails the post command")

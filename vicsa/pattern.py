@@ -1,6 +1,7 @@
 """Bench sequences of the Vicsa core, and the vector files that drive them."""
 
 import argparse
+import math
 import os
 from dataclasses import dataclass
 
@@ -18,16 +19,30 @@ WORD_BITS = 4
 CAL_EDGES = 14
 STOP_AFTER_EDGE_NS = 1.0
 
+# REQ is high for one cycle and is sampled by the falling edge before the
+# request's own rising edge. The search restarts there and READY rises half a
+# cycle before edge RECAL_EDGES counted from the request's, which may take the
+# next access. The request passes no synchroniser, so it takes one edge less
+# than reset release.
+RECAL_EDGES = 13
+
+# The recalibration bench ramps every supply over RECAL_RAMP_NS from the
+# falling edge of its first idle cycle, and requests RECAL_SETTLE_CYCLES
+# after the ramp ends.
+RECAL_RAMP_NS = 200.0
+RECAL_SETTLE_CYCLES = 2
+
 # Standby current is averaged over this window after the clock stops
 STANDBY_WINDOW_NS = (50.0, 150.0)
 
 # Inputs that the vector file drives, in its column order
-SIGNALS = ["CLK", "RST_N", "CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
+SIGNALS = ["CLK", "RST_N", "REQ", "CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
 
 
 @dataclass(frozen=True)
 class Access:
-    """One clock cycle of the pattern: a read, a write or an idle cycle."""
+    """One clock cycle of the pattern: a read, a write, an idle cycle or a
+    calibration request, which is idle with REQ high."""
 
     op: str
     row: int = 0
@@ -98,10 +113,27 @@ def standby_accesses():
     return []
 
 
+def recal_ramp_cycles():
+    """Idle cycles between the last write and the request."""
+    return int(math.ceil(RECAL_RAMP_NS / PERIOD_NS)) + RECAL_SETTLE_CYCLES
+
+
+def recal_accesses():
+    """The 16 words of the macro pattern written, idle cycles for the supply
+    ramp, a request, and each word read back once READY returns. The reads
+    take the column positions in turn, so each read moves every output."""
+    writes = [Access("write", row, row % 4, macro_data(row)) for row in range(16)]
+    ramp = [Access("idle")] * recal_ramp_cycles()
+    request = [Access("request")] + [Access("idle")] * (RECAL_EDGES - 1)
+    reads = [Access("read", row, column, macro_data(row)) for column in range(4) for row in range(column, 16, 4)]
+    return writes + ramp + request + reads
+
+
 SEQUENCES = {
     "macro": macro_accesses,
     "access": access_accesses,
     "standby": standby_accesses,
+    "recal": recal_accesses,
 }
 
 
@@ -109,6 +141,23 @@ def schedule(accesses):
     """Edge index of each access; accesses start once calibration is done."""
     first = RESET_EDGES + CAL_EDGES
     return [(first + index, access) for index, access in enumerate(accesses)]
+
+
+def request_ns(accesses):
+    """Moments at which REQ rises."""
+    return [edge_ns(index - 1) + SETTLE_NS for index, access in schedule(accesses) if access.op == "request"]
+
+
+def recal_ramp_ns(accesses):
+    """Start and end of the supply ramp: from the falling clock edge of the
+    first idle cycle after the last write, over RECAL_RAMP_NS."""
+    timed = schedule(accesses)
+    last_write = max(number for number, (_, access) in enumerate(timed) if access.op == "write")
+    index, access = timed[last_write + 1]
+    if access.op != "idle":
+        raise ValueError("no idle cycle follows the last write")
+    start = edge_ns(index) + PERIOD_NS / 2
+    return start, start + RECAL_RAMP_NS
 
 
 def reset_release_ns():
@@ -137,8 +186,8 @@ def bench_stop_ns(bench):
 
 def levels(access):
     """Input levels of one access cycle, as a dict of 0 and 1."""
-    value = {"CEN": 1, "WEN": 1}
-    if access.op != "idle":
+    value = {"CEN": 1, "WEN": 1, "REQ": int(access.op == "request")}
+    if access.op in ("read", "write"):
         value["CEN"] = 0
         value["WEN"] = 0 if access.op == "write" else 1
     for bit in range(6):

@@ -96,10 +96,14 @@ def check_ready_in_time(table):
 
 
 def trim_codes(table):
-    """The four trim codes, each T4..T0 read as a binary number, just before
-    the edge of the first access."""
-    time = column(table, "time")
+    """The four trim codes just before the edge of the first access."""
     moment = (pattern.edge_ns(pattern.RESET_EDGES + pattern.CAL_EDGES) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    return codes_at(table, moment)
+
+
+def codes_at(table, moment):
+    """The four trim codes at one moment, each T4..T0 read as a binary number."""
+    time = column(table, "time")
     supply = value_at(time, supply_level(table), moment)
     codes = []
     for k, names in enumerate(TRIM_BITS):
@@ -111,6 +115,41 @@ def trim_codes(table):
             code = 2 * code + bit
         codes.append(code)
     return codes
+
+
+def recalibration(table, accesses):
+    """READY's fall and rise after the request, in seconds, and the rising
+    clock edges from REQ up to READY. READY must return before the edge of
+    the first access after the request."""
+    requests = pattern.request_ns(accesses)
+    if len(requests) != 1:
+        raise ValueError(f"the pattern holds {len(requests)} requests, 1 expected")
+    request = requests[0] * 1e-9
+    index = next(index for index, access in pattern.schedule(accesses) if access.op == "request")
+    first = pattern.edge_ns(index + pattern.RECAL_EDGES) * 1e-9
+
+    # READY crosses half the supply that it sees after the step
+    time = column(table, "time")
+    half = value_at(time, supply_level(table), request) / 2
+    ready = column(table, "v(ready)")
+    fall = first_crossing(time, ready, half, -1, request, first)
+    try:
+        rise = first_crossing(time, ready, half, +1, fall, first)
+    except WaveError:
+        raise WaveError(f"READY does not return after the request before the access edge at "
+                        f"{first * 1e9:.2f} ns") from None
+    edges = crossings(time, column(table, "v(clk)"), half, +1)
+    return fall, rise, int(np.sum((edges > request) & (edges <= rise)))
+
+
+def recal_codes(table, accesses):
+    """The trim codes just before REQ rises and just before the edge of the
+    first access after the request."""
+    request = pattern.request_ns(accesses)[0]
+    index = next(index for index, access in pattern.schedule(accesses) if access.op == "request")
+    after = pattern.edge_ns(index + pattern.RECAL_EDGES)
+    return (codes_at(table, (request - SAMPLE_BEFORE_EDGE_NS) * 1e-9),
+            codes_at(table, (after - SAMPLE_BEFORE_EDGE_NS) * 1e-9))
 
 
 def read_energy(table, accesses):
@@ -246,6 +285,21 @@ def report(bench, directory):
         print(f"t_access_ns = {access_time(table, accesses, 15) * 1e9:.4f}")
         for k, code in enumerate(codes):
             print(f"trim_code_{k} = {code}")
+    elif bench == "recal":
+        fall, rise, cycles = recalibration(table, accesses)
+        before, after = recal_codes(table, accesses)
+        read, wrong = count_bits(table, accesses)
+        time = column(table, "time")
+        print(f"recal: REQ at {pattern.request_ns(accesses)[0]:.2f} ns, READY falls at {fall * 1e9:.2f} ns "
+              f"and returns at {rise * 1e9:.2f} ns, supply {value_at(time, supply_level(table), rise):.3f} V")
+        print(f"cal_cycles = {calibration_cycles(table)}")
+        print(f"recal_cycles = {cycles}")
+        print(f"bits_read = {read}")
+        print(f"bits_wrong = {wrong}")
+        for k in range(4):
+            print(f"trim_code_{k}_before = {before[k]}")
+        for k in range(4):
+            print(f"trim_code_{k}_after = {after[k]}")
     elif bench == "standby":
         current = standby_current(table, accesses)
         print(f"idd_na = {sum(current.values()) * 1e9:.3f}")
@@ -257,7 +311,7 @@ def report(bench, directory):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["macro", "access", "standby"])
+    parser.add_argument("bench", choices=["macro", "access", "standby", "recal"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
     try:

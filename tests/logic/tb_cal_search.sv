@@ -9,6 +9,7 @@ module tb_cal_search;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        req = 1'b0;
   logic [3:0]  q;
   logic        cal;
   logic [19:0] t;
@@ -19,8 +20,9 @@ module tb_cal_search;
   int  expect_magnitude [4];
   int  passed = 0;
   int  failed = 0;
+  int  reset_cycles = 0;
 
-  vicsa_cal dut (.CLK(clk), .RST_N(rst_n), .Q(q), .CAL(cal), .T(t), .READY(ready));
+  vicsa_cal dut (.CLK(clk), .RST_N(rst_n), .REQ(req), .Q(q), .CAL(cal), .T(t), .READY(ready));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -48,7 +50,13 @@ module tb_cal_search;
       @(posedge clk);
       cycles++;
     end
+    reset_cycles = cycles;
     #1;
+    check_codes(cycles);
+  endtask
+
+  // Compare each amplifier's code with the expected one
+  task automatic check_codes(int cycles);
     for (int k = 0; k < 4; k++) begin
       int sign_bit, magnitude;
       real residual;
@@ -68,6 +76,69 @@ module tb_cal_search;
     end
   endtask
 
+  // Find one set of codes after reset, give the amplifiers other offsets,
+  // and request the search again. Requests during the search must be ignored.
+  task automatic run_request();
+    logic [19:0] kept;
+    int cycles;
+
+    $display("request: calibrate, move the offsets, then request");
+    offset = '{4.9, -2.9, 0.95, -15.9};
+    expect_sign = '{1, 0, 1, 0};
+    expect_magnitude = '{4, 2, 0, 15};
+    run_four();
+
+    // Offsets move, and the codes must hold until the request
+    offset = '{-7.9, 10.9, -0.9, 3.9};
+    expect_sign = '{0, 1, 0, 1};
+    expect_magnitude = '{7, 10, 0, 3};
+    kept = t;
+    repeat (4) @(posedge clk);
+    #1;
+    expect_true(t == kept && ready && !cal, "codes and READY held while REQ is low");
+
+    // One cycle of REQ, sampled at the falling edge
+    #2 req = 1'b1;
+    @(negedge clk);
+    #1;
+    expect_true(!ready && cal && t == '0, "READY falls, CAL rises and the codes restart from 0");
+    @(posedge clk);
+    #3 req = 1'b0;
+
+    // Pulse REQ again in the bias wait and among the bits
+    cycles = 1;
+    while (!ready && cycles < MAX_CYCLES + 5) begin
+      if (cycles == 4 || cycles == 11) #3 req = 1'b1;
+      @(posedge clk);
+      #3 req = 1'b0;
+      cycles++;
+    end
+    #1;
+    $display("request: READY after %0d cycles, %0d after reset release", cycles, reset_cycles);
+
+    // Reset release passes two synchronising flops where the request passes
+    // only its sampling edge, so READY returns one cycle sooner from the pin.
+    expect_true(cycles == reset_cycles - 1, "the search after a request is as long as after reset");
+    check_codes(cycles);
+
+    // READY and the new codes stay with REQ low
+    kept = t;
+    repeat (4) @(posedge clk);
+    #1;
+    expect_true(t == kept && ready && !cal, "the new codes stay once READY is back");
+  endtask
+
+  // Record one check of the request case
+  task automatic expect_true(logic condition, string what);
+    if (condition) begin
+      passed++;
+      $display("pass %s", what);
+    end else begin
+      failed++;
+      $display("FAIL %s: READY %0b, CAL %0b, T %h", what, ready, cal, t);
+    end
+  endtask
+
   initial begin
     int file, count, lane, fields;
     string line;
@@ -75,10 +146,7 @@ module tb_cal_search;
     int s, m;
 
     file = $fopen("tests/cases/cal_search.txt", "r");
-    if (file == 0) begin
-      $display("FAIL cannot open tests/cases/cal_search.txt");
-      $finish(1);
-    end
+    if (file == 0) $fatal(1, "cannot open tests/cases/cal_search.txt");
 
     lane = 0;
     count = 0;
@@ -114,9 +182,12 @@ module tb_cal_search;
       passed -= 4 - lane;
     end
 
-    $display("cal search: %0d cases, %0d passed, %0d failed", count, passed, failed);
-    if (count == 0 || failed != 0) $finish(1);
-    $finish(0);
+    run_request();
+
+    $display("cal search: %0d cases and a request, %0d passed, %0d failed", count, passed, failed);
+    // vvp exits 0 after $finish whatever its argument, so fail through $fatal
+    if (count == 0 || failed != 0) $fatal(1, "cal search failed");
+    $finish;
   end
 
 endmodule
