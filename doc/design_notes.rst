@@ -194,14 +194,24 @@ VBP moved by each read
    read V(VBP) at the strobes within 0.74 mV over calibration and within
    1.04 mV of that after writes.
 
-Residual with codes found elsewhere (open)
+Residual with codes found elsewhere
    ``make residual-cross`` reads the residual with codes found at the far end
    of the temperature range and of the supply range. On the drawn slice, over
    four samples a corner, codes found at the far supply end read up to
    1.76 uA at ff_hot (found at 1.3 V) and 1.46 uA at fs_hot (found at
    1.95 V), and codes found at the far temperature end up to 0.92 uA. On the
    schematic amplifier before its last two changes the same run read up to
-   2.2 uA. A recalibration request that keeps the stored data is not built.
+   2.2 uA. The codes therefore hold only near the conditions at which they
+   were found, and the logic now takes a recalibration request (REQ) that
+   repeats the search without a reset. ``make recalibrate`` calibrates at
+   tt and 1.3 V, writes 16 words, ramps every supply to 1.95 V, requests a
+   new search and reads the words back. Both that run and the opposite step
+   (1.95 V to 1.3 V) read 64 of 64 bits right, and READY returned 13 cycles
+   after REQ was sampled. The codes moved by one step (from sign 0,
+   magnitude 2 to magnitude 1, and back). Without mismatch the four
+   amplifiers find the same code, so this run shows that the request works
+   and that the words survive the ramp, not the residual of a mismatched
+   amplifier after it.
 
 Crossed corners
 ---------------
@@ -316,3 +326,9 @@ Slice bench timed an edge that was not there
    ``slice`` timed the output's first rise after the strobe, but the output
    could already be high, so the measure failed and voided the run. It now
    times the fall in the read of 0, which always follows a read of 1.
+
+Logic test that could not fail
+   The search test ended with ``$finish(1)`` when a case failed, but
+   ``vvp`` exits 0 after ``$finish`` whatever its argument, so ``make
+   check-logic`` passed with failing cases. It now ends with ``$fatal``, and
+   a copy of the logic with a broken search makes ``make check`` fail.

@@ -124,13 +124,16 @@ A run named here is one that CI makes unless the row says otherwise.
        residual can move by 0.5 to 0.8 uA.
      - serious
      - The sense bench also reads the residual with codes found at the
-       opposite ends of the temperature and supply ranges, held to 1 uA by
-       a project row.
+       opposite ends of the temperature and supply ranges. Where it exceeds
+       1 uA, a recalibration request searches the codes again without a
+       reset.
      - ``make residual-cross``, outside CI, runs the sense bench with
        those reads. On the drawn slice codes found at the far supply end
        read up to 1.76 uA and at the far temperature end up to 0.92 uA, so
-       the case is open in the pending list as residual_cross, with the
-       recalibration request that keeps the stored data not yet built.
+       the logic takes a recalibration request (REQ) that keeps the stored
+       words. ``make recalibrate`` steps the supply between 1.3 and 1.95 V
+       after writes, requests a new search and reads every word back; the
+       logic's search test covers the request.
    * - S2
      - Released one cycle after the supply settles, the search could decide
        the sign before the bias has started.

@@ -33,7 +33,7 @@ simulates its extraction; the rest of the macro is schematics with estimated wir
   |      |         | Q3..Q0                 | T[k][4:0], CAL   | VBP, VCG
   |      v         v                        |           +------+------+
   +----> vicsa_cal (SystemVerilog) ---------+           | vicsa_bias  |
-         four searches in parallel  --> READY           +-------------+
+   REQ ---> four searches in parallel --> READY         +-------------+
 ```
 
 Bit k of the word lives in columns 4k to 4k+3. CEN and WEN are active low. While CAL is
@@ -104,23 +104,36 @@ Runs outside CI are make targets: `make layout` draws the slice, `make convergen
 `access` and `sense` with the tolerance and step ceiling halved, `make crossings` runs each
 block's shortest bench at the crossed corners of `benches/crossings.toml`, and `make
 residual-cross` reads the residual with codes found at the far ends of the temperature and
-supply ranges. Their results are recorded in the Design notes.
+supply ranges, and `make recalibrate` steps the supply between the ends of its range, requests
+a new search and reads the words back. Their results are recorded in the Design notes.
 
 ## Operation
 
-Hold RST_N low until the supply is valid. Calibration starts on the clock edge after RST_N
-rises. The logic first waits 8 cycles for the amplifier bias, then decides the sign of each
-amplifier's offset at code 0 and tries bits 3 to 0 in turn, keeping a bit where the decision
-does not flip. CAL then falls, which switches on a half-unit current on the sign side to
-round the residual, and READY rises. Accesses may start once READY is high. The logic
-samples Q and updates the codes on the falling edge, half a cycle before the read that
-tests them. The codes are kept until the next reset, so a change of temperature or supply
-after calibration is not yet covered (see `signoff/pending`).
+Hold RST_N low until the supply is valid. The logic releases its reset on the second falling
+clock edge after RST_N rises and starts calibration there. It first waits 8 cycles for the
+amplifier bias, then decides the sign of each amplifier's offset at code 0 and tries bits 3
+to 0 in turn, keeping a bit where the decision does not flip. CAL then falls, which switches
+on a half-unit current on the sign side to round the residual, and READY rises. Accesses may
+start once READY is high. The logic samples Q and updates the codes on the falling edge, half
+a cycle before the read that tests them.
+
+The codes hold the offsets at the supply and temperature at which they were found. Read at
+the other end of the supply range, they leave up to 1.76 uA of residual (`make
+residual-cross`), so recalibrate after the supply or the temperature has moved. Raise REQ
+for one cycle while READY is high, once the new supply and temperature have settled. REQ is
+sampled at the falling edge, after which CAL rises, READY falls and the codes return to 0.
+The logic repeats the bias wait, the sign and the four bits, and READY rises again 13 cycles
+after the sampling edge. The stored words are kept, because every word line stays low while
+CAL is high. Hold CEN high from the first rising edge after REQ is sampled until READY is
+high again: a write in that window is lost, and a read returns the amplifiers' calibration
+decisions. REQ is ignored during the search, but a REQ still high when READY returns starts
+the search again.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | CLK | in | clock, one access per cycle, inputs latched at the rising edge |
 | RST_N | in | active-low reset of the calibration logic |
+| REQ | in | active-high recalibration request, sampled at the falling edge while READY is high |
 | CEN | in | active-low chip enable |
 | WEN | in | active-low write enable |
 | A5..A2 | in | row address |
