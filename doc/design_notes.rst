@@ -167,6 +167,24 @@ Strobe windows late in one mismatch sample
    every sample (residual 0.004 to 0.38 uA). Larger mirror devices were tried
    and changed the delays too much to keep without retuning the chain.
 
+Clamp below saturation at fs_hot (open)
+   At fs, 85 C and 1.3 V the diodes hold the X nodes near 0.77 V, and the
+   clamp keeps only 0.13 to 0.16 V from source to drain against a saturation
+   voltage of about 0.2 V, while the loads keep 0.12 to 0.15 V to spare.
+   ``sa_loop`` on the schematic reads the clamp margin as -51 mV at fs_hot
+   with the previous amplifier and -87 mV with this one, and -210 to +10 mV
+   over four mismatch samples. The replica gives the loads the headroom that
+   sf and 0 C needs, and fs at 85 C needs it on the clamp instead. A
+   headroom replica built from a load device, which follows the pfet's
+   corner, would share the supply between the two.
+
+Load under 1.5 times the cell current at sf and 0 C (open)
+   ``cell`` in the CI run of the previous revision read ``idle_ratio`` of 1.36
+   to 1.50 in six of 20 mismatch samples at sf, 0 C and 1.3 V, where the fast
+   nfet cell draws up to 23.3 uA and the slow pfet load least. Every other
+   corner and sample read 1.5 or more. The read side still kept at least 37%
+   of its idle current (``read_fraction``), above the quarter asked for.
+
 Trim range against the raw offset (open)
    The raw offset over the CI run's 16 samples a corner has an rms of 1.7 to
    2.0 uA, and the full scale is 4.9 to 10.1 uA, 2.6 to 5.2 times that,
@@ -174,16 +192,43 @@ Trim range against the raw offset (open)
    4.3 uA) still lay within the full scale of its own amplifier.
 
 Read energy over the limit (open)
-   ``signoff sim macro --corner tt``, with the amplifier of the first CI run
-   of this design and before the slice was drawn, read 13.1 pJ. The CI run
-   with the drawn slice and the longer windows reads 15.5 pJ: the four
-   amplifiers 9.2 pJ, the bias 1.3 pJ, the decoders and timing 3.4 pJ, the
-   array 1.0 pJ and the clock 0.5 pJ. The amplifiers' branches carry 55 uA a
-   side at tt while SEN is high, because the load must be 1.5 times the cell
-   current at the fast-nfet corner, where the reference is lowest, and each
-   amplifier draws about 10 uA of trim, dump and keep-alive current at all
-   times. The first cut read 10.97 pJ with loads of 8 uA. A reference that
-   tracks the cell current would let the loads fall at tt.
+   The CI run of the previous revision, with the drawn slice, read 15.5 pJ
+   at tt against 11 pJ: the four amplifiers 9.25 pJ, the decoders and timing
+   3.37 pJ, the bias 1.28 pJ, the array 1.04 pJ and the clock 0.53 pJ. With
+   the amplifier of the first CI run of this design, before the slice was
+   drawn and the windows lengthened, the same bench had read 13.1 pJ, and the
+   first cut 10.97 pJ with loads of 8 uA. Three attempts at the row followed,
+   each measured with ``signoff sim macro --corner tt`` on the drawn slice.
+
+   1. Enables and keep-alives. SEN_N charged the 24 um gates of the series
+      enables in every cycle. At 8 um they drop 40 to 80 mV, and the
+      replica's resistor grew from 25 to 29 um to give that back to the
+      loads. The keep-alives went from 5 to 2 um. The amplifiers fell from
+      9.25 to 8.15 pJ and the macro read 14.38 pJ. Kept.
+   2. Decoders and timing sized to their loads. The column select, read and
+      write enables are driven by plain inverters, WLEN gates the predecoded
+      row lines so that the unselected rows' gates stay still, and the two
+      gates that delay the write enable switch only in writes. The select and
+      write-enable wires, estimated twice, are now estimated once. The decode
+      domain fell from 3.37 to 3.23 pJ on the previous amplifier (15.37 pJ in
+      all), and the macro read 14.21 pJ with the first attempt. Kept.
+   3. A quarter of the replica current. The clamp-gate replica took 11 uA at
+      1.8 V. With its devices at 1.25 um and a 175 um resistor the bias fell
+      from 1.28 to 0.96 pJ in a one-amplifier deck, but VCG then settled so
+      slowly that ``signoff sim startup`` on the schematic read 429 to
+      806 ns against 200 ns and did not converge at ff_hot. Undone.
+
+   What remains is set mostly by other rows. The loads must carry 1.5 times
+   the cell current at 1.3 V where the nfet is fast and the pfet slow, which
+   with the reference's spread is 56 uA a side at tt and 1.8 V, and SEN must
+   stay open about 4.7 ns there, for the strobe delay that ss and 0 C needs
+   and the comparator's decision. That alone is 4 x 2 x 56 uA x 4.7 ns x
+   1.8 V, or 3.8 pJ. The trim units keep VBP's load constant (W2) at 1.1 pJ,
+   the comparators take about 1 pJ, the VBP diode that start-up needs (W3)
+   1.3 pJ, the half-selected bitlines 1.0 pJ, and the decoders, timing and
+   clock 3.8 pJ, so this architecture cannot reach 11 pJ by sizing. A
+   reference that follows the cell current, with a load headroom that does
+   not grow with the supply, is the next step.
 
 VBP moved by each read
    The data lines fall about 0.25 V at SEN and couple into VBP through the
@@ -272,8 +317,10 @@ feed was met:
      - 126
 
 At fs and 0 C the clamp keeps 46 mV above saturation (``sa_loop``), the
-least of any corner, where the review case R1 asks for a replica bias below
-50 mV; the clamp is replica-biased, and the amplifier works there.
+least of the crossed corners, where the review case R1 asks for a replica
+bias below 50 mV; the clamp is replica-biased, and the amplifier works there.
+At fs_hot itself the clamp sits below saturation (see Clamp below saturation
+at fs_hot).
 
 Bit cell and column
 -------------------
@@ -299,6 +346,19 @@ Windows from one timebase
    from a tap behind the strobe on one chain, so a later strobe cannot fall
    outside the others. ``timing`` prints their order and spacing and the row
    window_order holds at every corner at 1.3 and 1.95 V.
+
+Column select closing late with the real mux load (open)
+   ``timing`` loads SEL_N with eight small pfets, a tenth of the gate area of
+   the mux legs' pfets in the core. A deck with the real loads read SEL_N
+   rising 1.06 ns at ss, 0 C and 1.3 V and crossing half the supply about
+   50 ps before PRE_N returns, so the column stays selected to the end of the
+   cycle there. The amplifiers are off by then, so it costs no read, and
+   window_order does not see SEL_N. A second SEL_N driver would clear it.
+
+Timing bias slow after a fast supply ramp
+   The starved stages' bias takes over 150 ns to settle after a 20 ns supply
+   ramp at ss and 0 C. Calibration's bias wait covers it, but a bench that
+   reads soon after its ramp sees a late strobe.
 
 Timing bench measured a signal it did not save
    ``timing`` measured ``v(sel1)`` without saving it and every run was void.
@@ -332,3 +392,12 @@ Logic test that could not fail
    ``vvp`` exits 0 after ``$finish`` whatever its argument, so ``make
    check-logic`` passed with failing cases. It now ends with ``$fatal``, and
    a copy of the logic with a broken search makes ``make check`` fail.
+
+Comparator left undecided at its trip
+   With the narrower enables, sample 12 of ``sense`` at sf_cold drew
+   -0.256 uA in the residual search, within 0.03 uA of the trip, and the
+   output still sat between logic levels 4 ns after the strobe, so the run
+   gave no figure. Such a read lies inside the bracket whose ends decided 1
+   and 0, so the search now takes the trip at that level. An undecided read
+   outside a bracket still fails the run. ``signoff sim sense --corner
+   sf_cold --samples 12`` then read that sample's residual as 0.30 uA.

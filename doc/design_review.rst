@@ -195,8 +195,10 @@ A run named here is one that CI makes unless the row says otherwise.
      - serious
      - Not fixed. The bias now carries the VBP diode that start-up needs
        (W3), and the loads carry 1.5 times the cell current (V4), so the
-       amplifiers take most of the energy. The macro bench prints the energy
-       of each supply domain, and the row stands in the pending list.
+       amplifiers take most of the energy. Three attempts (narrower enables
+       and keep-alives, decoders sized to their loads, a quarter of the
+       replica current, which broke start-up) brought 15.5 pJ to
+       14.21 pJ, and the row stands in the pending list with them.
      - Row read_energy; ``macro`` prints the energy of each supply domain.
    * - V6
      - The sense bench's margin search saturated, so ``margin_ua`` was

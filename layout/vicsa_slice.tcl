@@ -14,16 +14,16 @@ set clamp_w 64.0
 set clamp_l 0.5
 set clamp_fingers 8
 set clamp_wells 2
-set enable_w 24.0
+set enable_w 8.0
 set enable_l 0.35
-set enable_fingers 4
+set enable_fingers 2
 set diode_w 8.0
 set diode_l 1.25
 set diode_fingers 4
 set input_w 16.0
 set input_l 0.5
 set input_fingers 4
-set keeper_w 5.0
+set keeper_w 2.0
 set keeper_l 2.2
 set keeper_fingers 2
 

@@ -17,20 +17,22 @@ xcol2 CAL A1_N A0 COL2 VDD VSS vicsa_nor3
 xcol3 CAL A1_N A0_N COL3 VDD VSS vicsa_nor3
 
 * Gate the selects with the read enable
+* SEL only holds the mux legs' small nfets and its wire, so a plain inverter
+* drives it. SEL_N carries the wide pfets and keeps the word-line driver.
 xselg0 RDEN COL0 SEL0_PRE VDD VSS vicsa_nand2
-xseld0 SEL0_PRE SEL0 VDD VSS vicsa_wldrv
+xseld0 SEL0_PRE SEL0 VDD VSS vicsa_inv
 xselm0 SEL0_PRE SEL0_MID VDD VSS vicsa_inv
 xseln0 SEL0_MID SEL0_N VDD VSS vicsa_wldrv
 xselg1 RDEN COL1 SEL1_PRE VDD VSS vicsa_nand2
-xseld1 SEL1_PRE SEL1 VDD VSS vicsa_wldrv
+xseld1 SEL1_PRE SEL1 VDD VSS vicsa_inv
 xselm1 SEL1_PRE SEL1_MID VDD VSS vicsa_inv
 xseln1 SEL1_MID SEL1_N VDD VSS vicsa_wldrv
 xselg2 RDEN COL2 SEL2_PRE VDD VSS vicsa_nand2
-xseld2 SEL2_PRE SEL2 VDD VSS vicsa_wldrv
+xseld2 SEL2_PRE SEL2 VDD VSS vicsa_inv
 xselm2 SEL2_PRE SEL2_MID VDD VSS vicsa_inv
 xseln2 SEL2_MID SEL2_N VDD VSS vicsa_wldrv
 xselg3 RDEN COL3 SEL3_PRE VDD VSS vicsa_nand2
-xseld3 SEL3_PRE SEL3 VDD VSS vicsa_wldrv
+xseld3 SEL3_PRE SEL3 VDD VSS vicsa_inv
 xselm3 SEL3_PRE SEL3_MID VDD VSS vicsa_inv
 xseln3 SEL3_MID SEL3_N VDD VSS vicsa_wldrv
 

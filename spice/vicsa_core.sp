@@ -48,24 +48,13 @@ xgroup3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VBP VCG SEN SAE CAL_L T3_4 T3_3 T3_2 T3_1 T3_0 Q3 VDD_ARRAY VDD_AMP VSS vicsa_group
 
 * Estimate the control wires that cross all 16 columns: about 70 um of
-* metal 2 at 0.2 fF/um for each, and the latched data running up each group
+* metal 2 at 0.2 fF/um for each, and the latched data running up each group.
+* The column selects and write enables carry theirs inside the column decoder.
 cpre PRE_N VSS 14f
 csen SEN VSS 14f
 csae SAE VSS 14f
 ccal CAL_L VSS 14f
 cvbp VBP VSS 14f
-csel0 SEL0 VSS 14f
-csel1 SEL1 VSS 14f
-csel2 SEL2 VSS 14f
-csel3 SEL3 VSS 14f
-cseln0 SEL0_N VSS 14f
-cseln1 SEL1_N VSS 14f
-cseln2 SEL2_N VSS 14f
-cseln3 SEL3_N VSS 14f
-cwe0 WE0 VSS 14f
-cwe1 WE1 VSS 14f
-cwe2 WE2 VSS 14f
-cwe3 WE3 VSS 14f
 cd0 D0_L VSS 4f
 cd1 D1_L VSS 4f
 cd2 D2_L VSS 4f

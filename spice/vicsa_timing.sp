@@ -58,17 +58,23 @@ xsen START TAP7 SEN_N VDD VSS vicsa_nand2
 xsen_d SEN_N SEN VDD VSS vicsa_wldrv
 
 * Select the column in reads and calibration
+* RDEN only reaches four select gates, so a plain inverter drives it.
 xrden START READ TAP7 RDEN_N VDD VSS vicsa_nand3
-xrden_d RDEN_N RDEN VDD VSS vicsa_wldrv
+xrden_d RDEN_N RDEN VDD VSS vicsa_inv
 
-* Enable word lines and writes two gates behind START
-* The two inverters hold WLEN back so that SEL is on before the word line rises.
-xlate1 START LATE_N VDD VSS vicsa_inv
+* Enable word lines and writes
+* WLEN and WRP start from their own copy of START, so START only loads the
+* starved chain, SEN and RDEN. The row decoder's gated lines hold the word
+* line back behind SEL. Two gates hold WRP back by as much, and the first
+* takes WRITE so that they stay still in reads.
+xstart_row START_N START_ROW VDD VSS vicsa_inv
+xlate1 START_ROW WRITE LATE_N VDD VSS vicsa_nand2
 xlate2 LATE_N LATE VDD VSS vicsa_inv
-xwlen LATE ROWOK TAP5 WLEN_N VDD VSS vicsa_nand3
+xwlen START_ROW ROWOK TAP5 WLEN_N VDD VSS vicsa_nand3
 xwlen_d WLEN_N WLEN VDD VSS vicsa_wldrv
 xwrp LATE WRITE TAP5 WRP_N VDD VSS vicsa_nand3
-xwrp_d WRP_N WRP VDD VSS vicsa_wldrv
+* WRP only reaches four write-enable gates, so a plain inverter drives it.
+xwrp_d WRP_N WRP VDD VSS vicsa_inv
 
 * Strobe the amplifiers
 xsae STROBE READ TAP9 SAE_N VDD VSS vicsa_nand3

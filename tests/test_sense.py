@@ -61,6 +61,34 @@ class BracketSearchTest(unittest.TestCase):
         with self.assertRaises(WaveError):
             sense.bracket_search(lambda level: (None, level), 0.0, 0.4e-6, 0.02e-6, 100e-6)
 
+    def test_metastable_inside_bracket(self):
+        print("an undecided read between a 1 and a 0 is taken as the trip")
+
+        undecided = []
+
+        def decide(level):
+            current = level * 1.02
+            if abs(current - 2.0e-6) < 0.05e-6:
+                undecided.append(current)
+                return None, current
+            return (1 if current < 2.0e-6 else 0), current
+
+        trip = sense.bracket_search(decide, 0.0, 0.4e-6, 0.01e-6, 100e-6)
+        self.assertEqual(undecided, [trip])
+        self.assertAlmostEqual(trip, 2.0e-6, delta=0.05e-6)
+
+    def test_metastable_while_bracketing_fails(self):
+        print("an undecided read before a 1 and a 0 are both found fails")
+
+        def decide(level):
+            current = level * 1.02
+            if level == 0.4e-6:
+                return None, current
+            return (1 if current < 3e-6 else 0), current
+
+        with self.assertRaises(WaveError):
+            sense.bracket_search(decide, 0.0, 0.4e-6, 0.01e-6, 100e-6)
+
     def test_bad_steps(self):
         print("a step, resolution or limit that is not positive is refused")
         with self.assertRaises(ValueError):

@@ -137,7 +137,13 @@ def bracket_search(decide, guess, step, resolution, limit):
     doubling the step, until the decision flips, then halves the bracket down
     to resolution. It returns the mean of the currents measured at the
     highest level that gave 1 and the lowest that gave 0. A flip farther than
-    limit from the guess fails."""
+    limit from the guess fails.
+
+    An output still between logic levels when it is read means that the
+    comparator was left metastable, which happens only within a few nA of its
+    trip. Inside a bracket whose ends decided 1 and 0, the trip is taken at
+    that level. Anywhere else it fails, since an output that never decides
+    is a broken bench."""
     if not step > 0 or not resolution > 0 or not limit > 0:
         raise ValueError("step, resolution and limit must be positive")
 
@@ -169,7 +175,9 @@ def bracket_search(decide, guess, step, resolution, limit):
     low, high = max(ones), min(zeros)
     while high - low > resolution:
         middle = (low + high) / 2
-        flipped, current = ask(middle)
+        flipped, current = decide(middle)
+        if flipped is None:
+            return current
         if flipped == 1:
             low = middle
             ones[middle] = current

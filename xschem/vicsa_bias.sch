@@ -18,8 +18,9 @@ T {density ratio 4 at twenty
 times MN1's current} 940 -260 0 0 0.15 0.15 {}
 T {sets the current} 1240 -260 0 0 0.15 0.15 {}
 T {Clamp gate replica} -400 -20 0 0 0.3 0.3 {}
-T {the load's headroom, a current of the
-reference through the same resistor type} 40 140 0 0 0.15 0.15 {}
+T {the load's headroom and the enable's drop,
+a current of the reference through the same
+resistor type} 40 140 0 0 0.15 0.15 {}
 T {clamp replica near the clamp's
 current density, own n-well} 340 140 0 0 0.15 0.15 {}
 T {replica current, five times MN1's} 640 140 0 0 0.15 0.15 {}
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 1200 -330 0 1 {name=l17 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1200 -270 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=RH
-L=25.0
+L=29.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -28,7 +28,9 @@ rdata data_l 0 1k
 
 * Row 15's final decode and driver, built from the row decoder's own gates;
 * the other word lines are held low through a driver's resistance
-xrowsel wlen row_l wl15_n vdd_amp 0 vicsa_nand2
+xrowgate wlen row_l group_n vdd_amp 0 vicsa_nand2
+xrowline group_n group vdd_amp 0 vicsa_inv
+xrowsel group row_l wl15_n vdd_amp 0 vicsa_nand2
 xrowdrv wl15_n wl15 vdd_amp 0 vicsa_wldrv
 cwl15 wl15 0 15f
 rwloff wl_off 0 500
