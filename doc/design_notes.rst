@@ -22,7 +22,8 @@ Convergence
    ``make convergence`` runs ``access`` and ``sense`` at tt and fs_hot, two
    mismatch samples, as configured and again with ``-D trtol=0.5 -D
    step_scale=0.5``, and lists how far each figure moves. On the drawn slice
-   and the final amplifier (``make convergence JOBS=7``) the access times
+   and the amplifier of revision 13da1df (``make convergence JOBS=7``), before
+   its enables were narrowed, the access times
    moved by -0.32% to +0.16% (at most 0.02 ns), the residuals by at most
    0.017 uA, the LSB by at most 2%, the settling figure by at most 0.013 uA
    and the margin by at most 0.012 uA; the raw offset of one sample moved by
@@ -93,7 +94,7 @@ Sign bit moving the trip through capacitance
 LSB larger than planned
    Narrow pfets carry more current per width, so units of 1.2 and 1.45 um by
    1.5 um gave an LSB of 0.7 to 1.2 uA. Every weight is built of equal units
-   of 1 um by 2.2 um, and in CI the LSB read 0.32 to 0.68 uA.
+   of 1 um by 2.2 um, and in CI the LSB read 0.33 to 0.71 uA.
 
 X nodes idling apart
    The X equalizer was a pfet gated by SEN. The X nodes idle near 0.4 V, where
@@ -120,7 +121,8 @@ Bias start-up too slow with wide loads
    Loads of 128 um by 1.5 um and a MIM capacitor on VBP took the bias to 248
    to 297 ns (``signoff sim startup``), over the specification's 200 ns. The
    loads are now 85 um by 1 um, the same current in half the gate area, and
-   VBP has no added capacitor: 107 to 150 ns.
+   VBP has no added capacitor: 107 to 150 ns, and 93 to 157 ns in the CI run
+   of this revision.
 
 Timing chain three times faster
    The starved stages take their current from a mirror of VBP. The new VBP
@@ -138,21 +140,25 @@ Comparator too slow on the drawn slice
    within CLK high.
 
 Residual offset over the limit at fs_hot (open)
-   In the CI run with the drawn slice, one of 80 runs read a residual of
-   1.16 uA (fs_hot, sample 6), and two more fs_hot samples read 0.91 and
-   0.97 uA. Each of them has a decision point that moves 0.6 to 0.7 uA for a
+   In the CI run of revision 13da1df, with the drawn slice, one of 80
+   runs read a residual of 1.16 uA (fs_hot, sample 6), and two more fs_hot
+   samples read 0.91 and 0.97 uA. In the CI run of this revision, with the
+   narrower enables, fs_hot sample 9 reads 1.09 uA and three more fs_hot
+   samples 0.93 to 0.97 uA. Each of them has a decision point that moves 0.6 to 0.7 uA for a
    strobe 0.5 ns later: at 85 C the starved stages run faster while the X
    nodes settle no faster, so fs_hot leaves the amplifier the least time
    (SAE 2.3 ns after SEN). The three recorded attempts at this row are the
    first cut (0.04 to 12.6 uA), the replica-clamp amplifier before its
    comparator was buffered (up to 1.85 uA on the schematic) and this design
-   (0.004 to 1.16 uA). A later strobe at the hot corners, without a later
+   (0.004 to 1.16 uA, and 0.003 to 1.09 uA with the narrower enables). A
+   later strobe at the hot corners, without a later
    last window at ss and 0 C, is the next step.
 
 Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
-   0.5 ns later. In the CI run, on the extracted slice, it reads 0.001 to
-   0.77 uA over 16 samples a corner, above the 0.1 uA aimed at in many
+   0.5 ns later. In the CI run of this revision, on the extracted slice, it
+   reads 0.001 to 0.98 uA over 16 samples a corner (0.22 to 0.98 uA at
+   fs_hot), above the 0.1 uA aimed at in many
    samples at tt, ff_hot and fs_hot and in a few at ss_cold and sf_cold. The X nodes still rise about 0.25 V at SEN, and the trim units'
    nodes follow them slowly. The residual, which calibration and use both
    see at the same strobe, stays within its row.
@@ -179,20 +185,23 @@ Clamp below saturation at fs_hot (open)
    corner, would share the supply between the two.
 
 Load under 1.5 times the cell current at sf and 0 C (open)
-   ``cell`` in the CI run of the previous revision read ``idle_ratio`` of 1.36
+   ``cell`` in the CI run of revision 13da1df read ``idle_ratio`` of 1.36
    to 1.50 in six of 20 mismatch samples at sf, 0 C and 1.3 V, where the fast
-   nfet cell draws up to 23.3 uA and the slow pfet load least. Every other
-   corner and sample read 1.5 or more. The read side still kept at least 37%
-   of its idle current (``read_fraction``), above the quarter asked for.
+   nfet cell draws up to 23.3 uA and the slow pfet load least, and the CI run
+   of this revision 1.34 to 1.50 in eight of them. Every other corner and
+   sample read 1.5 or more. The read side still kept at least 36% of its
+   idle current (``read_fraction``), above the quarter asked for.
 
 Trim range against the raw offset (open)
    The raw offset over the CI run's 16 samples a corner has an rms of 1.7 to
-   2.0 uA, and the full scale is 4.9 to 10.1 uA, 2.6 to 5.2 times that,
+   2.0 uA, and the full scale is 4.9 to 10.1 uA, 2.6 to 5.2 times that. In
+   the CI run of this revision the rms is 1.66 to 1.81 uA and the full scale
+   5.0 to 10.6 uA, 2.9 to 6.3 times it,
    against the 4.5 times aimed at. Every sample's raw offset (at most
    4.3 uA) still lay within the full scale of its own amplifier.
 
 Read energy over the limit (open)
-   The CI run of the previous revision, with the drawn slice, read 15.5 pJ
+   The CI run of revision 13da1df, with the drawn slice, read 15.5 pJ
    at tt against 11 pJ: the four amplifiers 9.25 pJ, the decoders and timing
    3.37 pJ, the bias 1.28 pJ, the array 1.04 pJ and the clock 0.53 pJ. With
    the amplifier of the first CI run of this design, before the slice was
@@ -232,24 +241,24 @@ Read energy over the limit (open)
 
 VBP moved by each read
    The data lines fall about 0.25 V at SEN and couple into VBP through the
-   loads, so ``sense`` reads VBP 4.8 to 17.3 mV lower at the strobe than
+   loads, so ``sense`` reads VBP 4.1 to 17.7 mV lower at the strobe than
    before SEN. Holding that under 1 mV would take over 100 pF on VBP, which the
    start-up row does not allow. The amplifiers run in every active cycle, so
    the kick is the same in calibration and in use, and in CI the macro bench
-   read V(VBP) at the strobes within 0.74 mV over calibration and within
-   1.04 mV of that after writes.
+   read V(VBP) at the strobes within 0.54 mV over calibration and within
+   1.02 mV of that after writes.
 
 Residual with codes found elsewhere
    ``make residual-cross`` reads the residual with codes found at the far end
-   of the temperature range and of the supply range. On the drawn slice, over
-   four samples a corner, codes found at the far supply end read up to
+   of the temperature range and of the supply range. On the drawn slice of
+   revision 13da1df, over four samples a corner, codes found at the far supply end read up to
    1.76 uA at ff_hot (found at 1.3 V) and 1.46 uA at fs_hot (found at
    1.95 V), and codes found at the far temperature end up to 0.92 uA. On the
    schematic amplifier before its last two changes the same run read up to
    2.2 uA. The codes therefore hold only near the conditions at which they
    were found, and the logic now takes a recalibration request (REQ) that
-   repeats the search without a reset. ``make recalibrate`` calibrates at
-   tt and 1.3 V, writes 16 words, ramps every supply to 1.95 V, requests a
+   repeats the search without a reset. With this revision's circuits,
+   ``make recalibrate`` calibrates at tt and 1.3 V, writes 16 words, ramps every supply to 1.95 V, requests a
    new search and reads the words back. Both that run and the opposite step
    (1.95 V to 1.3 V) read 64 of 64 bits right, and READY returned 13 cycles
    after REQ was sampled. The codes moved by one step (from sign 0,
@@ -261,11 +270,13 @@ Residual with codes found elsewhere
 Crossed corners
 ---------------
 
-``make crossings`` ran ``snm write cell sa_loop startup timing access`` once
+With the amplifier and decoders of revision 13da1df, ``make crossings`` ran
+``snm write cell sa_loop startup timing access`` once
 at ss and 0 C with low resistors and capacitors, ff and 85 C at 1.3 V with
 high ones, fs at 0 C and sf at 85 C, all at 1.3 V, with the slice extracted
 in ``access``. Every block kept working and every row that these benches
-feed was met:
+feed was met. The run was not repeated with the narrower enables and the
+resized decoders of this revision.
 
 .. list-table::
    :header-rows: 1

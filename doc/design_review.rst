@@ -186,8 +186,11 @@ A run named here is one that CI makes unless the row says otherwise.
        so a read turns the read side's clamp off and the amplifier works as
        a voltage latch.
      - serious
-     - The loads carry 39 to 55 uA at 1.3 V, 1.7 to 3.2 times the cell
-       current, and the units are scaled to keep the LSB.
+     - The loads carry 29 to 72 uA at 1.3 V over mismatch, 1.34 to 5.1
+       times the cell current, and the units are scaled to keep the LSB.
+       Eight of 20 samples at sf and 0 C fall under 1.5 times, and the read
+       side keeps at least 36% of its idle current. The Design notes list
+       the case as open.
      - ``cell`` prints ``idle_ratio`` and ``read_fraction`` at every corner.
    * - V5
      - Read energy had no margin (10.97 pJ against 11 pJ), and the bias drew
@@ -253,9 +256,9 @@ A run named here is one that CI makes unless the row says otherwise.
        5 pF of load gates and no added capacitor, because start-up (W3) allows no
        more.
      - ``macro`` prints V(VBP) at each strobe in calibration and after
-       writes: in CI it spread by 0.34 to 0.74 mV over calibration and sat
-       0.10 to 1.04 mV lower after writes. A read itself moves VBP by 4.8 to
-       17.3 mV (``sense`` prints ``vbp_move_mv``), the same in calibration and
+       writes: in CI it spread by 0.29 to 0.54 mV over calibration and sat
+       0.20 to 1.02 mV lower after writes. A read itself moves VBP by 4.1 to
+       17.7 mV (``sense`` prints ``vbp_move_mv``), the same in calibration and
        in use.
    * - W3
      - A reference of a few uA cannot settle the 8 pF of load gates on VBP

@@ -54,18 +54,18 @@ The model of the read-error rate is not built yet.
 | Bits read wrong at 1.2 V (stretch) | 0 | 0 | macro, tt, 1.2 V | extracted slice |
 | Bits written and read back | at least 128 | 128 | macro | extracted slice |
 | Calibration cycles | at most 40 | 14 at every corner | macro | extracted slice |
-| Read access at 1.3 V | at most 10 ns | 5.12 to 8.30 ns | access, 0 and 85 C | extracted slice |
-| Residual offset after trim | at most 1 uA | 0.004 to 1.16 uA; over the limit in 1 of 80 runs, at fs_hot | sense, 16 samples a corner | extracted slice |
-| Offset before trim (reported) | | 0.01 to 4.26 uA | sense | extracted slice |
-| Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.32 to 0.68 uA | sense | extracted slice |
-| Margin sigma at 1.3 V (stretch) | | 0.78 uA, none missing | sense, tt, 50 samples | extracted slice |
-| Read energy | at most 11 pJ | 15.5 pJ | macro, tt, 1.8 V | extracted slice |
+| Read access at 1.3 V | at most 10 ns | 5.13 to 8.31 ns | access, 0 and 85 C | extracted slice |
+| Residual offset after trim | at most 1 uA | 0.003 to 1.09 uA; over the limit in 1 of 80 runs, at fs_hot | sense, 16 samples a corner | extracted slice |
+| Offset before trim (reported) | | 0.006 to 4.14 uA | sense | extracted slice |
+| Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.33 to 0.71 uA | sense | extracted slice |
+| Margin sigma at 1.3 V (stretch) | | 0.62 uA, none missing | sense, tt, 50 samples | extracted slice |
+| Read energy | at most 11 pJ | 14.2 pJ | macro, tt, 1.8 V | extracted slice |
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 23.9 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
-| Clamp loop gain | at most 0.9 | 0.066 to 0.098 | sa_loop | schematic |
-| Bias start-up | at most 200 ns | 115 to 146 ns | startup | schematic |
+| Clamp loop gain | at most 0.9 | 0.053 to 0.088 | sa_loop | schematic |
+| Bias start-up | at most 200 ns | 93 to 157 ns | startup | schematic |
 | Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
-| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 100 uA | standby | extracted slice |
+| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 85 uA | standby | extracted slice |
 | Slice DRC, LVS, extraction and read and write | clean, match, 0 bits wrong | passed | signoff/vicsa_slice.toml | extracted slice |
 
 The residual offset misses in one sample at fs_hot, where the decision is still moving at
@@ -96,7 +96,7 @@ make check    # build, then run the logic's search test and the Python tests
 they miss, and it fails only when a simulation fails or gives no figures. The sign-off
 command `signoff` is a tool that the project needs: `signoff run signoff/vicsa.toml` signs
 off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. In CI the two took
-39 minutes on 8 cores, 36 CPU minutes per core at best. The last line of each is the
+34 minutes on 8 cores, 31 CPU minutes per core at best. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
@@ -118,8 +118,8 @@ start once READY is high. The logic samples Q and updates the codes on the falli
 a cycle before the read that tests them.
 
 The codes hold the offsets at the supply and temperature at which they were found. Read at
-the other end of the supply range, they leave up to 1.76 uA of residual (`make
-residual-cross`), so recalibrate after the supply or the temperature has moved. Raise REQ
+the other end of the supply range, they left up to 1.76 uA of residual in `make
+residual-cross` on revision 13da1df, so recalibrate after the supply or the temperature has moved. Raise REQ
 for one cycle while READY is high, once the new supply and temperature have settled. REQ is
 sampled at the falling edge, after which CAL rises, READY falls and the codes return to 0.
 The logic repeats the bias wait, the sign and the four bits, and READY rises again 13 cycles
