@@ -31,7 +31,12 @@ Convergence
    its row's margin. Two access runs of the halved pass, the tt mismatch
    samples, were stopped at the bench's 20-minute limit while CI ran beside
    them, so they were not compared, and ``tools/convergence.py`` reported
-   the pass as failed for that reason.
+   the pass as failed for that reason. Repeated with this revision's narrower
+   enables and resized decoders (``make convergence JOBS=7``, with nothing
+   else running), every run of both passes was compared. The access times
+   moved by -0.30% to +0.13% (at most 0.017 ns), the residuals by at most
+   0.018 uA, the settling figure by at most 0.027 uA, the margin by at most
+   0.018 uA, and the LSB, full scale and raw offset by under 0.01%.
 
 CPU budget
    One trtol=1 run of each core bench set the budget: ``macro`` 16 to 18 CPU
@@ -158,10 +163,11 @@ Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
    0.5 ns later. In the CI run of this revision, on the extracted slice, it
    reads 0.001 to 0.98 uA over 16 samples a corner (0.22 to 0.98 uA at
-   fs_hot), above the 0.1 uA aimed at in many
-   samples at tt, ff_hot and fs_hot and in a few at ss_cold and sf_cold. The X nodes still rise about 0.25 V at SEN, and the trim units'
-   nodes follow them slowly. The residual, which calibration and use both
-   see at the same strobe, stays within its row.
+   fs_hot), above the 0.1 uA aimed at in 44 of the 80 runs: every fs_hot
+   sample, 14 at tt, six at ss_cold and at sf_cold, and two at ff_hot. The X
+   nodes still rise about 0.25 V at SEN, and the trim units' nodes follow
+   them slowly. The residual, which calibration and use both see at the same
+   strobe, stays within its row everywhere but at fs_hot.
 
 Strobe windows late in one mismatch sample
    In CI, sample 12 of ``sense`` at ss_cold had its strobe 2.4 ns later than
