@@ -33,8 +33,9 @@ xstarve4 STARVE3 STROBE VBPT VDD VSS vicsa_sdlyp
 * Every window closes from a tap behind STROBE on the same chain, so a later
 * strobe can never fall outside the word line, SEN or the precharge window.
 * The word line, SEN and the column stay on for five to seven taps after the
-* strobe, since the comparator takes about 1.2 ns to resolve at 1.8 V with
-* its drawn wiring and must see its inputs until then.
+* strobe, since the comparator must see its inputs until it resolves. The
+* drawn slice takes 0.95 ns from the strobe to OUT at tt and 1.8 V, and
+* 2.2 ns at ss, 0 C and 1.3 V.
 xdly1 STROBE TAP1 VDD VSS vicsa_dly
 xdly2 TAP1 TAP2 VDD VSS vicsa_dly
 xdly3 TAP2 TAP3 VDD VSS vicsa_dly

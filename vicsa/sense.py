@@ -140,7 +140,7 @@ def bracket_search(decide, guess, step, resolution, limit):
     limit from the guess fails.
 
     An output still between logic levels when it is read means that the
-    comparator was left metastable, which happens only within a few nA of its
+    comparator was left metastable, as seen within 0.03 uA of its
     trip. Inside a bracket whose ends decided 1 and 0, the trip is taken at
     that level. Anywhere else it fails, since an output that never decides
     is a broken bench."""
