@@ -47,7 +47,7 @@ save v(clk) v(ready) v(q3) v(q2) v(q1) v(q0)
 
 * Run with a 1 ns step ceiling times step_scale, which the convergence run halves
 let ceiling = 1e-9 * $step_scale
-tran $&ceiling 451n 0 $&ceiling
+tran $&ceiling 531n 0 $&ceiling
 
 * Write the table and the run's time
 wrdata access.txt v(clk) v(ready) v(q3) v(q2) v(q1) v(q0)

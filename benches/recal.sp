@@ -19,12 +19,12 @@ vicsa recalibration bench: calibrate, write, step the supply, request, read back
 * Supplies
 * Every source ramps from 0 in 20 ns with reset held, as in the macro bench,
 * then steps together after the writes.
-vbias vdd_bias 0 pwl(0 0 20n {vdd_start} 660n {vdd_start} 860n {vdd_end})
-vamp vdd_amp 0 pwl(0 0 20n {vdd_start} 660n {vdd_start} 860n {vdd_end})
-varray vdd_array 0 pwl(0 0 20n {vdd_start} 660n {vdd_start} 860n {vdd_end})
-vdecode vdd_decode 0 pwl(0 0 20n {vdd_start} 660n {vdd_start} 860n {vdd_end})
-vclock vdd_clock 0 pwl(0 0 20n {vdd_start} 660n {vdd_start} 860n {vdd_end})
-vbench vdd_bench 0 pwl(0 0 20n {vdd_start} 660n {vdd_start} 860n {vdd_end})
+vbias vdd_bias 0 pwl(0 0 20n {vdd_start} 740n {vdd_start} 940n {vdd_end})
+vamp vdd_amp 0 pwl(0 0 20n {vdd_start} 740n {vdd_start} 940n {vdd_end})
+varray vdd_array 0 pwl(0 0 20n {vdd_start} 740n {vdd_start} 940n {vdd_end})
+vdecode vdd_decode 0 pwl(0 0 20n {vdd_start} 740n {vdd_start} 940n {vdd_end})
+vclock vdd_clock 0 pwl(0 0 20n {vdd_start} 740n {vdd_start} 940n {vdd_end})
+vbench vdd_bench 0 pwl(0 0 20n {vdd_start} 740n {vdd_start} 940n {vdd_end})
 
 * Pattern vectors, clock and request included
 avectors [d_clk d_rst_n d_req d_cen d_wen d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_d3 d_d2 d_d1 d_d0] vectors
@@ -53,7 +53,7 @@ save v(clk) v(ready) v(cal) v(q3) v(q2) v(q1) v(q0)
 
 * Run with a 1 ns step ceiling times step_scale, which the convergence run halves
 let ceiling = 1e-9 * $step_scale
-tran $&ceiling 1471n 0 $&ceiling
+tran $&ceiling 1651n 0 $&ceiling
 
 * Write the table and the run's time
 wrdata recal.txt v(clk) v(ready) v(cal) v(q3) v(q2) v(q1) v(q0)

@@ -30,6 +30,9 @@ module vicsa_cal #(
   logic [3:0] wait_count;
   logic [1:0] bit_index;
   logic [3:0] sign;
+  logic [3:0] decision;
+  logic       request;
+  logic       trial_read;
   logic [3:0] magnitude [4];
   logic [3:0] magnitude_next [4];
 
@@ -44,20 +47,36 @@ module vicsa_cal #(
   always_comb begin
     for (int k = 0; k < 4; k++) begin
       magnitude_next[k] = magnitude[k];
-      if (Q[k] != sign[k]) magnitude_next[k][bit_index] = 1'b0;
+      if (decision[k] != sign[k]) magnitude_next[k][bit_index] = 1'b0;
       if (bit_index != 2'd0) magnitude_next[k][bit_index - 2'd1] = 1'b1;
     end
   end
 
+  // Register the decisions and the request with no logic ahead of them. Q
+  // settles only about 8.3 ns after the rising edge at the slow corner, too
+  // late to pass the search logic before the falling edge.
+  always_ff @(negedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      decision <= '0;
+      request  <= 1'b0;
+    end else begin
+      decision <= Q;
+      request  <= REQ;
+    end
+  end
+
   // Hold code 0 while the bias settles, then search the four codes together.
-  // The logic runs on the falling edge: Q of the read that opened at the last
-  // rising edge is valid there, and a new code then has half a cycle to reach
-  // the trim switches before the next read opens.
+  // The logic runs on the falling edge, so a new code has half a cycle to
+  // reach the trim switches before the next read opens. The decision of that
+  // read is registered at the next falling edge and used at the one after,
+  // so each bit takes two cycles. The sign is read from code 0, which has
+  // been in place through the wait.
   always_ff @(negedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       state      <= WAIT;
       wait_count <= '0;
       bit_index  <= 2'd3;
+      trial_read <= 1'b0;
       sign       <= '0;
       for (int k = 0; k < 4; k++) magnitude[k] <= '0;
       CAL        <= 1'b1;
@@ -70,29 +89,33 @@ module vicsa_cal #(
         end
 
         SIGN: begin
-          sign <= Q;
+          sign <= decision;
           for (int k = 0; k < 4; k++) magnitude[k] <= 4'b1000;
           state <= BIT3;
         end
 
         BIT3, BIT2, BIT1, BIT0: begin
-          for (int k = 0; k < 4; k++) magnitude[k] <= magnitude_next[k];
-          bit_index <= bit_index - 2'd1;
-          if (state == BIT0) begin
-            state <= DONE;
-            CAL   <= 1'b0;
-            READY <= 1'b1;
-          end else begin
-            state <= state_t'(state + 3'd1);
+          trial_read <= !trial_read;
+          if (trial_read) begin
+            for (int k = 0; k < 4; k++) magnitude[k] <= magnitude_next[k];
+            bit_index <= bit_index - 2'd1;
+            if (state == BIT0) begin
+              state <= DONE;
+              CAL   <= 1'b0;
+              READY <= 1'b1;
+            end else begin
+              state <= state_t'(state + 3'd1);
+            end
           end
         end
 
         // Search again on request, from the reset state
         DONE: begin
-          if (REQ) begin
+          if (request) begin
             state      <= WAIT;
             wait_count <= '0;
             bit_index  <= 2'd3;
+            trial_read <= 1'b0;
             sign       <= '0;
             for (int k = 0; k < 4; k++) magnitude[k] <= '0;
             CAL        <= 1'b1;

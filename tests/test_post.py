@@ -218,16 +218,16 @@ class RecalTest(unittest.TestCase):
         self.accesses = pattern.recal_accesses()
 
     def test_known_answer(self):
-        print("a clean request reads 64 bits, 13 cycles and both sets of codes")
+        print("a clean request reads 64 bits, its cycles and both sets of codes")
         for supplies in [(1.3, 1.95), (1.95, 1.3)]:
             table = recal_table(self.accesses, supplies=supplies)
             fall, rise, cycles = post.recalibration(table, self.accesses)
-            self.assertEqual(cycles, 13)
-            self.assertAlmostEqual(rise - fall, 13 * pattern.PERIOD_NS * 1e-9, delta=0.1e-9)
+            self.assertEqual(cycles, pattern.RECAL_EDGES)
+            self.assertAlmostEqual(rise - fall, pattern.RECAL_EDGES * pattern.PERIOD_NS * 1e-9, delta=0.1e-9)
             self.assertEqual(post.recal_codes(table, self.accesses),
                              ([0b00010, 0b10000, 0b01111, 0b11011], [0b00011, 0b10001, 0b01110, 0b11010]))
             self.assertEqual(post.count_bits(table, self.accesses), (64, 0))
-            self.assertEqual(post.calibration_cycles(table), 14)
+            self.assertEqual(post.calibration_cycles(table), pattern.CAL_EDGES)
 
     def test_wrong_bit_after_request(self):
         print("a bit read wrong after the request is counted")
@@ -301,7 +301,7 @@ class CommandTest(unittest.TestCase):
         figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
         self.assertEqual(figures["bits_read"], "64")
         self.assertEqual(figures["bits_wrong"], "0")
-        self.assertEqual(figures["recal_cycles"], "13")
+        self.assertEqual(figures["recal_cycles"], str(pattern.RECAL_EDGES))
         self.assertEqual(figures["trim_code_1_before"], "16")
         self.assertEqual(figures["trim_code_1_after"], "17")
 

@@ -12,19 +12,20 @@ SETTLE_NS = 2.0
 RESET_EDGES = 1
 WORD_BITS = 4
 
-# The logic runs on falling edges and raises READY at the 15th after reset
-# release (2 to synchronise the release, 8 of bias wait, the sign and four
-# bits), half a cycle before the 15th rising edge, which takes the first
-# access. A logic that takes longer makes the benches fail, never pass late.
-CAL_EDGES = 14
+# The logic runs on falling edges and raises READY at the 19th after reset
+# release (2 to synchronise the release, 8 of bias wait, the sign and two for
+# each of four bits), half a cycle before the 19th rising edge, which takes
+# the first access. A logic that takes longer makes the benches fail, never
+# pass late.
+CAL_EDGES = 18
 STOP_AFTER_EDGE_NS = 1.0
 
-# REQ is high for one cycle and is sampled by the falling edge before the
-# request's own rising edge. The search restarts there and READY rises half a
-# cycle before edge RECAL_EDGES counted from the request's, which may take the
-# next access. The request passes no synchroniser, so it takes one edge less
-# than reset release.
-RECAL_EDGES = 13
+# REQ is high for one cycle and is registered by the falling edge before the
+# request's own rising edge. The search restarts at the next falling edge and
+# READY rises half a cycle before edge RECAL_EDGES counted from the request's,
+# which may take the next access. The register and the restart take as many
+# edges as the reset synchroniser.
+RECAL_EDGES = 18
 
 # The recalibration bench ramps every supply over RECAL_RAMP_NS from the
 # falling edge of its first idle cycle, and requests RECAL_SETTLE_CYCLES

@@ -97,13 +97,16 @@ module tb_cal_search;
     #1;
     expect_true(t == kept && ready && !cal, "codes and READY held while REQ is low");
 
-    // One cycle of REQ, sampled at the falling edge
+    // One cycle of REQ, registered at the falling edge and acted on at the next
     #2 req = 1'b1;
     @(negedge clk);
     #1;
-    expect_true(!ready && cal && t == '0, "READY falls, CAL rises and the codes restart from 0");
+    expect_true(ready && !cal && t == kept, "codes and READY held at the edge that registers REQ");
     @(posedge clk);
     #3 req = 1'b0;
+    @(negedge clk);
+    #1;
+    expect_true(!ready && cal && t == '0, "READY falls, CAL rises and the codes restart from 0");
 
     // Pulse REQ again in the bias wait and among the bits
     cycles = 1;
@@ -116,9 +119,9 @@ module tb_cal_search;
     #1;
     $display("request: READY after %0d cycles, %0d after reset release", cycles, reset_cycles);
 
-    // Reset release passes two synchronising flops where the request passes
-    // only its sampling edge, so READY returns one cycle sooner from the pin.
-    expect_true(cycles == reset_cycles - 1, "the search after a request is as long as after reset");
+    // Reset release passes two synchronising flops and the request its
+    // register and the restart, so READY returns as long after either.
+    expect_true(cycles == reset_cycles, "the search after a request is as long as after reset");
     check_codes(cycles);
 
     // READY and the new codes stay with REQ low
