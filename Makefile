@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 COSIM := build/cosim/vicsa_cal_cosim.so
 VECTORS := $(foreach bench,macro access standby recal,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate staircase sweep flow clean
 
 all: netlists build/vicsa_sa_cut.spice cosim vectors layout
 
@@ -133,6 +133,43 @@ recalibrate: all
 	signoff sim benches/recal.toml recal --corner tt --samples 0 -j $(JOBS) $(RECAL_AT) --out $(RECAL_OUT) \
 	  | tee $(RECAL_OUT).log
 	@$(PYTHON) tools/sim_status.py $(RECAL_OUT).log recal
+
+# Search the trip at every trim magnitude of both signs at 1.3 V, at typical
+# and fs_hot. Outside CI.
+STAIRCASE_CORNERS ?= tt,fs_hot
+STAIRCASE_OUT ?= build/staircase
+
+staircase: all
+	@mkdir -p $(dir $(STAIRCASE_OUT))
+	signoff sim benches/staircase.toml staircase --corner $(STAIRCASE_CORNERS) --at vdd=1.3 --samples 0 \
+	  -j $(JOBS) --out $(STAIRCASE_OUT) | tee $(STAIRCASE_OUT).log
+	@$(PYTHON) tools/sim_status.py $(STAIRCASE_OUT).log staircase
+
+# Sweep the supply for the datasheet's curves: access at typical and at the
+# slow corner's own 0 C, read energy at typical, and the read-error model at
+# both. Outside CI. Each part leaves its log and table under SWEEP_OUT, and
+# tools/sweep_table.py gathers every figure, failures too.
+SWEEP_SUPPLIES ?= 1.3,1.5,1.8,1.95
+SWEEP_PARTS ?= access_tt access_ss_cold macro_tt model_tt model_ss_cold
+SWEEP_OUT ?= build/sweep
+
+sweep: all
+	@mkdir -p $(SWEEP_OUT)
+	@status=0; for part in $(SWEEP_PARTS); do \
+	  bench=$${part%%_*}; corner=$${part#*_}; \
+	  case $$corner in tt) temp=27 ;; ss_cold) temp=0 ;; *) echo "sweep: no temperature for $$corner"; exit 1 ;; esac; \
+	  echo "== $$bench at $$corner, $$temp C"; \
+	  signoff sim signoff/vicsa.toml $$bench --corner $$corner --at vdd=$(SWEEP_SUPPLIES) --at temp=$$temp \
+	    --samples 0 -j $(JOBS) --out $(SWEEP_OUT)/$$part | tee $(SWEEP_OUT)/$$part.log; \
+	  $(PYTHON) tools/sim_status.py $(SWEEP_OUT)/$$part.log $$bench || status=1; \
+	done; \
+	$(PYTHON) tools/sweep_table.py $(SWEEP_OUT) $(SWEEP_PARTS) > $(SWEEP_OUT)/sweep.csv || status=1; \
+	cat $(SWEEP_OUT)/sweep.csv; exit $$status
+
+# Take the calibration logic through the stock OpenROAD flow, as the flow
+# bench does, into build/flow
+flow:
+	$(PYTHON) flow/vicsa_flow.py
 
 check: check-logic check-python
 

@@ -159,6 +159,27 @@ Residual offset over the limit at fs_hot (open)
    later strobe at the hot corners, without a later
    last window at ss and 0 C, is the next step.
 
+Least bit lost where bit 1 is clear (open)
+   The read-error model's amplifier deck measured the half unit's trip shift
+   at 0.99 LSB at tt, 1.32 at fs_hot and 0.62 at ss_cold on the schematic,
+   although a DC run of the bias and the units reads its current at 0.46 to
+   0.47 of a unit at all three corners. ``make staircase`` then
+   searched the trip at every magnitude of both signs on the drawn slice at
+   tt and fs_hot, 1.3 V, without mismatch. Setting bit 0
+   where bit 1 is clear moved the trip by -0.03 to +0.22 uA at tt and by
+   -0.07 to +0.04 uA at fs_hot, against 0.47 to 0.52 uA where bit 1 is set.
+   The staircase is therefore not monotonic at fs_hot, the search cannot
+   resolve its last bit there, and the residual can reach an LSB and more,
+   which fits the 1.09 uA of fs_hot sample 9. In the 50-sample run at tt
+   the residual averages 0.76 LSB against the quarter LSB that rounding
+   gives. The cause found so far is the capacitance that a switched-on unit
+   brings to the trim node, which rides on the X node as it moves at SEN, so
+   that charge drawn during the read opposes the unit's current. The
+   extraction couples U0 to U1 by 3.8 fF and to T3_N by 1.4 fF, and the
+   steps recover where both nodes move together. Routing the unit nodes
+   apart, or injecting at a node that does not move at SEN, is the next
+   step.
+
 Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
    0.5 ns later. In the CI run of this revision, on the extracted slice, it
@@ -418,3 +439,23 @@ Comparator left undecided at its trip
    and 0, so the search now takes the trip at that level. An undecided read
    outside a bracket still fails the run. ``signoff sim sense --corner
    sf_cold --samples 12`` then read that sample's residual as 0.30 uA.
+
+Calibration logic
+-----------------
+
+Search logic too slow for the falling edge
+   The first run of ``flow``, the stock OpenROAD flow at the slow Liberty
+   corner (ss, -40 C, 1.28 V) with a 5% derate, read a setup slack of
+   -3.41 ns from Q to the code registers, while the other three slacks and
+   the routing were clean. Q arrives 8.3 ns after the rising edge, the worst
+   clock to Q of the access bench, and the search logic, the registers'
+   setup and the clock tree need about 5 ns more before the falling edge at
+   10 ns. The simulations did not show it because the logic has no gate
+   delays in them. The decisions are now registered at the falling edge with
+   no logic ahead of them, and the search uses them at the next falling edge,
+   so each bit takes two cycles and READY rises 18 cycles after reset release
+   instead of 14. The extra read of each trial code sees the code that the
+   next read tests. The request had 0.05 ns to spare on the same kind of path
+   and is registered the same way. ``flow`` then read 0.34 ns of setup slack
+   at the slow corner and 1.53 ns at the fast one, 1.65 and 0.12 ns of hold
+   slack, and no routing violation.

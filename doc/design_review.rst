@@ -273,9 +273,9 @@ A run named here is one that CI makes unless the row says otherwise.
        4 ns after the edge against a 4.6 ns strobe at ss_cold, so a new bit
        counted at a fraction of its weight.
      - serious
-     - The logic samples Q and updates T on the falling edge, half a cycle
-       before the read that tests the code. The sense bench switches codes
-       at that time.
+     - The logic updates T on the falling edge, half a cycle before the
+       read that tests the code, and registers that read's Q at the next
+       falling edge (L1). The sense bench switches codes at that time.
      - ``sense`` at every corner; ``macro`` and ``access`` with the logic
        acting; the search test in ``make check``.
    * - W5
@@ -287,3 +287,27 @@ A run named here is one that CI makes unless the row says otherwise.
        Budgets were set from one trtol=1 run of each core bench, and the
        total is stated in the design notes.
      - The CI log's CPU table and wall time.
+   * - L1
+     - Q settles 8.3 ns after the rising edge at ss, 0 C and 1.3 V, and the
+       logic sampled it through its search logic at the falling edge. At the
+       flow's slow Liberty corner with a 5% derate that path missed setup by
+       3.41 ns.
+     - serious
+     - The decisions and the request are registered at the falling edge
+       with no logic ahead of them and used at the next one, so each bit
+       takes two cycles (READY 18 cycles after reset release, against 40).
+     - Rows setup_slack_slow to route_violations (``flow``); row
+       calibration_cycles (``macro``); the search test in ``make check``.
+   * - M1
+     - The read-error model measured the half unit's trip shift at 0.62 to
+       1.32 LSB, while its current is 0.47 of a unit. On the drawn slice
+       bit 0 moves the trip by -0.07 to +0.22 uA where bit 1 is clear and by
+       about an LSB where it is set, so at fs_hot the staircase is not
+       monotonic and the search cannot resolve its last bit.
+     - serious
+     - Not fixed. A switched-on unit brings its node's capacitance, coupled
+       to its neighbours' nodes in the layout, to the trim node, which moves
+       with the X node at SEN. Routing the unit nodes apart, or injecting at
+       a node that does not move at SEN, is the next step.
+     - ``make staircase`` (recorded in the design notes); the model's
+       ``half_unit_ua``; row residual_offset, pending.

@@ -113,18 +113,20 @@ Hold RST_N low until the supply is valid. The logic releases its reset on the se
 clock edge after RST_N rises and starts calibration there. It first waits 8 cycles for the
 amplifier bias, then decides the sign of each amplifier's offset at code 0 and tries bits 3
 to 0 in turn, keeping a bit where the decision does not flip. CAL then falls, which switches
-on a half-unit current on the sign side to round the residual, and READY rises. Accesses may
-start once READY is high. The logic samples Q and updates the codes on the falling edge, half
-a cycle before the read that tests them.
+on a half-unit current on the sign side to round the residual, and READY rises, 18 cycles
+after reset release. Accesses may start once READY is high. The logic updates the codes on
+the falling edge, half a cycle before the read that tests them, registers that read's
+decisions at the next falling edge and uses them at the one after, so each bit takes two
+cycles.
 
 The codes hold the offsets at the supply and temperature at which they were found. Read at
 the other end of the supply range, they left up to 1.76 uA of residual in `make
 residual-cross` on revision 13da1df, so recalibrate after the supply or the temperature has moved. Raise REQ
 for one cycle while READY is high, once the new supply and temperature have settled. REQ is
-sampled at the falling edge, after which CAL rises, READY falls and the codes return to 0.
-The logic repeats the bias wait, the sign and the four bits, and READY rises again 13 cycles
-after the sampling edge. The stored words are kept, because every word line stays low while
-CAL is high. Hold CEN high from the first rising edge after REQ is sampled until READY is
+registered at the falling edge, and at the next one CAL rises, READY falls and the codes
+return to 0. The logic repeats the bias wait, the sign and the four bits, and READY rises
+again 18 cycles after the edge that registered REQ. The stored words are kept, because every word line stays low while
+CAL is high. Hold CEN high from the first rising edge after REQ is registered until READY is
 high again: a write in that window is lost, and a read returns the amplifiers' calibration
 decisions. REQ is ignored during the search, but a REQ still high when READY returns starts
 the search again.
@@ -133,7 +135,7 @@ the search again.
 |---|---|---|
 | CLK | in | clock, one access per cycle, inputs latched at the rising edge |
 | RST_N | in | active-low reset of the calibration logic |
-| REQ | in | active-high recalibration request, sampled at the falling edge while READY is high |
+| REQ | in | active-high recalibration request, registered at the falling edge while READY is high |
 | CEN | in | active-low chip enable |
 | WEN | in | active-low write enable |
 | A5..A2 | in | row address |
@@ -149,12 +151,15 @@ the search again.
 | `xschem/` | leaf cells as xschem schematics, netlisted by make into `build/` |
 | `spice/` | the levels above the leaf cells, as hand-written SPICE |
 | `rtl/` | the calibration logic |
+| `model/` | the read-error model and the simulations that feed it |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | `layout/` | the Magic Tcl script that draws the column slice |
 | `benches/` | ngspice testbenches, one for each bench that a row names, and the d_cosim adaptor of the logic under `benches/cosim/` |
 | `vicsa/` | the bench sequences and the measurements that the command benches and post scripts make |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | the search test of the logic, the Python tests of the measurements, and the planted faults under `tests/faults/` |
-| `tools/` | the clamp-loop cut, the CPU table, the convergence and status readers, and the plots |
+| `tools/` | the clamp-loop cut, the CPU table, the convergence, status and sweep readers, and the plots |
+| `doc/` | the datasheet, the design notes, the design review, the plots and the recorded runs under `doc/data` |
 
 ## Benches
 
@@ -169,6 +174,9 @@ the search again.
 | startup | vicsa_bias with the four amplifiers' load gates, 10 ns and 100 us ramps | settle_ns |
 | standby | core with the clock stopped after calibration | idd_na |
 | timing | timing chain, decoders and their loads | each window's edges, window_order |
+| model | the read-error model; see below | ber, samples, margin_sigma_ua and its parameters |
+| logic | the calibration logic's self-checking bench and reset test, in Icarus | failures, cases, unknown_outputs |
+| flow | the calibration logic through the stock OpenROAD flow on sky130hd, timed at ss, -40 C, 1.28 V and ff, -40 C, 1.95 V with a 5% derate | four slacks, route_violations |
 | slice | the drawn slice alone: write and read a 1 and a 0 | bits_wrong, t_decide_ns |
 | write | shortest word-line pulse that writes a cell (no row reads it) | wl_min_ns |
 
@@ -181,3 +189,19 @@ over the amplifier's decisions, switching each trial code at the falling edge as
 does, then holds a code and brackets the current, drawn from one data line through an nfet
 mirror, at which the decision flips. The logic itself does not run in this bench; the macro
 and access benches run it on transistors.
+
+The model (`model/vicsa_ber.py`) takes its parameters from its own simulations at the
+corner that signoff gives, on the sense bench's characterised edges. One deck holds 12
+mismatched amplifiers, each with its own bias, trim buffers, idle mux legs and injectors, and
+searches their raw offsets, full-scale trips and half-unit trips side by side. Another holds
+200 mismatched cells, each on a column cut to its read cell, with the data lines and word line
+replayed from a read of the first amplifier. A third finds the amplifier's input-referred
+noise from .noise (without KLU), with the word line off and on. Every deck simulates
+schematics, and the 15 idle cells of each column are left out. The model then draws 1e7
+seeded sets of cell current, raw offset, LSB and half unit from Gaussians fitted to those
+tables, runs the logic's own search with decision noise in every decision, reads a stored 0
+or 1 with read noise, and counts the reads whose margin falls below zero. Where none fails it
+prints the 95% bound 3/N as `ber` and says so. Its noise is an estimate from .noise, because
+ngspice's devices are silent in a transient and it has no periodic noise analysis. The trim
+weights are taken as 1, 2, 4 and 8 times the LSB, so each bit's own mismatch is not modelled.
+
