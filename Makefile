@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 COSIM := build/cosim/vicsa_cal_cosim.so
-VECTORS := $(foreach bench,macro access standby recal,build/bench/$(bench)_vectors.txt)
+VECTORS := $(foreach bench,macro access standby recal reset_write reset_read,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate staircase sweep flow clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate reset-in-write staircase sweep flow clean
 
 all: netlists build/vicsa_sa_cut.spice cosim vectors layout
 
@@ -133,6 +133,17 @@ recalibrate: all
 	signoff sim benches/recal.toml recal --corner tt --samples 0 -j $(JOBS) $(RECAL_AT) --out $(RECAL_OUT) \
 	  | tee $(RECAL_OUT).log
 	@$(PYTHON) tools/sim_status.py $(RECAL_OUT).log recal
+
+# Assert RST_N 3 ns into a write and, in the second bench, into a read, let
+# the logic search again after release, and read every word back, at typical.
+# Outside CI.
+RESET_OUT ?= build/reset_in_write
+
+reset-in-write: all
+	@mkdir -p $(dir $(RESET_OUT))
+	signoff sim benches/reset.toml reset_write reset_read --corner tt --samples 0 -j $(JOBS) --out $(RESET_OUT) \
+	  | tee $(RESET_OUT).log
+	@$(PYTHON) tools/sim_status.py $(RESET_OUT).log reset_write reset_read
 
 # Search the trip at every trim magnitude of both signs at 1.3 V, at typical
 # and fs_hot. Outside CI.

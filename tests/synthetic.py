@@ -102,3 +102,43 @@ def recal_table(accesses, supplies=(1.3, 1.95), before=(0b00010, 0b10000, 0b0111
             table[name][searching] = 0.0
             table[name][time >= back] = level[time >= back] * bit
     return table
+
+
+def reset_table(accesses, before=(0b00010, 0b10000, 0b01111, 0b11011), after=(0b00011, 0b10001, 0b01110, 0b11010),
+                ready_delay_edges=None, flip=None, glitches=()):
+    """A table as the reset benches write it, at 1.8 V.
+
+    CAL rises as RST_N falls and CAL_L at the next falling clock edge; READY
+    falls with CAL and returns ready_delay_edges falling edges after reset
+    release (default CAL_EDGES + 1, the logic's own count). T holds the codes
+    before until RST_N falls, 0 during reset and the search, and the codes
+    after once READY is back. glitches lists (time, volts) pulses of 0.2 ns
+    on WE0, which is otherwise low.
+    """
+    supply = 1.8
+    table = core_table(accesses, supply=supply, codes=before, flip=flip)
+    time = table["time"]
+    asserted, released = (moment * 1e-9 for moment in pattern.reset_window_ns(accesses))
+    interrupted, first_after = post.reset_cycles(accesses)
+    if ready_delay_edges is None:
+        ready_delay_edges = pattern.CAL_EDGES + 1
+    back = (pattern.edge_ns(interrupted + pattern.RESET_HOLD_CYCLES) + pattern.PERIOD_NS / 2) * 1e-9 \
+        + (ready_delay_edges - 1) * pattern.PERIOD_NS * 1e-9 + 0.3e-9
+    latched = (pattern.edge_ns(interrupted) + pattern.PERIOD_NS / 2) * 1e-9 + 0.2e-9
+    searching = (time >= asserted + 0.2e-9) & (time < back)
+
+    table["v(ready)"][searching] = 0.0
+    cal = np.where(table["v(ready)"] > 0, 0.0, supply)
+    table["v(cal)"] = cal
+    table["v(xcore.cal_l)"] = np.where((time >= asserted) & (time < latched), 0.0, cal)
+    for k, code in enumerate(after):
+        for position, name in enumerate(post.TRIM_BITS[k]):
+            bit = (code >> (4 - position)) & 1
+            table[name][searching] = 0.0
+            table[name][time >= back] = supply * bit
+
+    enable = np.zeros_like(time)
+    for moment, volts in glitches:
+        enable[(time >= moment) & (time < moment + 0.2e-9)] = volts
+    table["v(xcore.we0)"] = enable
+    return table

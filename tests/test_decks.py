@@ -65,6 +65,22 @@ class CoreDeckTest(unittest.TestCase):
         self.assertEqual(core[:6], ["vdd_bias", "vdd_amp", "vdd_array", "vdd_decode", "vdd_clock", "0"])
 
 
+    def test_reset_decks(self):
+        print("each reset deck reads its own vectors and stops where its sequence says")
+        body = read("benches/include/vicsa_reset.sp")
+        core = re.search(r"^xcore (.*)$", body, re.M).group(1).split()
+        self.assertEqual(core[:6], ["vdd_bias", "vdd_amp", "vdd_array", "vdd_decode", "vdd_clock", "0"])
+        ramps = re.findall(r"pwl\(0 0 ([0-9.]+)n \{vdd\}\)", body)
+        self.assertEqual([float(ramp) for ramp in ramps], [pattern.RAMP_NS] * 6)
+        for bench in ("reset_write", "reset_read"):
+            deck = read(f"benches/{bench}.sp")
+            self.assertIn("$ROOT/benches/include/vicsa_reset.sp", deck)
+            self.assertIn(f"$ROOT/build/bench/{bench}_vectors.txt", deck)
+            stops = re.findall(r"^tran \$&ceiling ([0-9.]+)n 0 \$&ceiling$", deck, re.M)
+            self.assertEqual([float(stop) for stop in stops], [pattern.bench_stop_ns(bench)], bench)
+            self.assertIn("wrdata reset.txt", deck)
+
+
 class DeckRulesTest(unittest.TestCase):
 
     def test_kit_from_pdk_root(self):

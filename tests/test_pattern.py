@@ -140,3 +140,61 @@ class ScheduleTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ResetSequenceTest(unittest.TestCase):
+
+    def test_reads_back_every_word(self):
+        print("each reset pattern reads back the 17 words it wrote")
+        for interrupted in ("write", "read"):
+            accesses = pattern.reset_accesses(interrupted)
+            reads = replay(accesses)
+            for access, held in reads:
+                self.assertEqual(access.data, held, access)
+            reset = [access.op for access in accesses].index("reset")
+            words = {(access.row, access.column) for access in accesses[reset:] if access.op == "read"}
+            self.assertEqual(len(words), 17)
+            self.assertIn((4, 0), words)
+            self.assertIn((4, 1), words)
+
+    def test_victim_word_differs_in_every_bit(self):
+        print("the word written beside row 4's column-0 word differs from it in every bit")
+        words = {(word.row, word.column): word.data for word in pattern.reset_words()}
+        self.assertEqual(words[(4, 0)] ^ words[(4, 1)], 0xF)
+
+    def test_reset_falls_inside_the_access(self):
+        print("RST_N falls 3 ns after the edge of the interrupted write or read and rises after the hold")
+        for interrupted in ("write", "read"):
+            accesses = pattern.reset_accesses(interrupted)
+            timed = pattern.schedule(accesses)
+            first = next(number for number, (_, access) in enumerate(timed) if access.op == "reset")
+            index, access = timed[first - 1]
+            self.assertEqual(access.op, interrupted)
+            self.assertEqual((access.row, access.column), (4, 1))
+            asserted, released = pattern.reset_window_ns(accesses)
+            self.assertAlmostEqual(asserted, pattern.edge_ns(index) + 3.0)
+            self.assertAlmostEqual(released, pattern.edge_ns(index + pattern.RESET_HOLD_CYCLES) + 5.0)
+            following = [access.op for _, access in timed[first + pattern.RESET_HOLD_CYCLES:]]
+            self.assertEqual(following[:pattern.CAL_EDGES], ["idle"] * pattern.CAL_EDGES)
+            self.assertEqual(following[pattern.CAL_EDGES], "read")
+
+    def test_rst_n_column(self):
+        print("RST_N is low at power-up and again from the assertion to the release, and nowhere else")
+        for interrupted in ("write", "read"):
+            accesses = pattern.reset_accesses(interrupted)
+            lines = pattern.vector_lines(accesses)
+            column = lines[0].split()[1:].index("RST_N") + 1
+            levels = [(float(line.split()[0]) * 1e9, line.split()[column]) for line in lines[1:]]
+            changes = [moment for (moment, level), (_, previous) in zip(levels[1:], levels) if level != previous]
+            asserted, released = pattern.reset_window_ns(accesses)
+            self.assertEqual([round(moment, 6) for moment in changes],
+                             [round(pattern.reset_release_ns(), 6), round(asserted, 6), round(released, 6)])
+
+    def test_bad_reset_patterns(self):
+        print("a reset that interrupts no access, or an unknown access kind, is refused")
+        with self.assertRaises(ValueError):
+            pattern.reset_accesses("idle")
+        accesses = [pattern.Access("idle"), pattern.Access("reset")]
+        with self.assertRaises(ValueError):
+            pattern.reset_window_ns(accesses)
+        self.assertIsNone(pattern.reset_window_ns(pattern.recal_accesses()))

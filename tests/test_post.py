@@ -9,7 +9,7 @@ import unittest
 
 import numpy as np
 
-from tests.synthetic import core_table, recal_table, write_table
+from tests.synthetic import core_table, recal_table, reset_table, write_table
 from vicsa import pattern, post
 from vicsa.waves import WaveError
 
@@ -260,6 +260,68 @@ class RecalTest(unittest.TestCase):
             post.recalibration(recal_table(self.accesses), pattern.macro_accesses())
 
 
+class ResetTest(unittest.TestCase):
+
+    def test_known_answer(self):
+        print("a clean reset reads 68 bits back after the logic's own search length, with both sets of codes")
+        for interrupted in ("write", "read"):
+            accesses = pattern.reset_accesses(interrupted)
+            table = reset_table(accesses)
+            fall, rise, cycles = post.reset_recovery(table, accesses)
+            asserted, released = pattern.reset_window_ns(accesses)
+            self.assertEqual(cycles, pattern.CAL_EDGES)
+            self.assertAlmostEqual(fall, asserted * 1e-9, delta=0.3e-9)
+            self.assertGreater(rise, released * 1e-9)
+            interrupted_reads, after = post.reset_reads(accesses)
+            self.assertEqual(len(interrupted_reads), int(interrupted == "read"))
+            self.assertEqual(post.count_bits(table, accesses, after), (68, 0))
+            cal, latched = post.cal_rises(table, accesses)
+            self.assertAlmostEqual(cal, asserted * 1e-9, delta=0.3e-9)
+            index, _ = post.reset_cycles(accesses)
+            self.assertAlmostEqual(latched, (pattern.edge_ns(index) + 10.0) * 1e-9, delta=0.3e-9)
+
+    def test_wrong_bits(self):
+        print("a bit wrong after the search counts in the read-back, one in the interrupted read does not")
+        accesses = pattern.reset_accesses("read")
+        interrupted, after = post.reset_reads(accesses)
+        reads = pattern.expected_reads(accesses)
+        late = reads.index(after[3])
+        table = reset_table(accesses, flip=(late, 2))
+        self.assertEqual(post.count_bits(table, accesses, after), (68, 1))
+        table = reset_table(accesses, flip=(reads.index(interrupted[0]), 0))
+        self.assertEqual(post.count_bits(table, accesses, after), (68, 0))
+        self.assertEqual(post.count_bits(table, accesses, interrupted), (4, 1))
+
+    def test_ready_late_or_stuck(self):
+        print("a READY that returns too late gives no figure")
+        accesses = pattern.reset_accesses("write")
+        with self.assertRaises(WaveError):
+            post.reset_recovery(reset_table(accesses, ready_delay_edges=pattern.CAL_EDGES + 2), accesses)
+        table = reset_table(accesses)
+        table["v(ready)"][:] = 1.8
+        with self.assertRaises(WaveError):
+            post.reset_recovery(table, accesses)
+
+    def test_write_enable_peak(self):
+        print("the highest WE0 pulse inside the interrupted cycle counts, in either order, and none outside it")
+        accesses = pattern.reset_accesses("write")
+        asserted, _ = pattern.reset_window_ns(accesses)
+        index, _ = post.reset_cycles(accesses)
+        inside = [(asserted + 1.0) * 1e-9, (asserted + 5.0) * 1e-9]
+        outside = [(asserted - 2.0) * 1e-9, (pattern.edge_ns(index + 1) + 1.0) * 1e-9]
+        self.assertAlmostEqual(post.write_enable_peak(reset_table(accesses), accesses), 0.0)
+        for first, second in [(0.4, 0.9), (0.9, 0.4)]:
+            table = reset_table(accesses, glitches=[(inside[0], first), (inside[1], second)])
+            self.assertAlmostEqual(post.write_enable_peak(table, accesses), 0.9)
+        table = reset_table(accesses, glitches=[(moment, 1.8) for moment in outside])
+        self.assertAlmostEqual(post.write_enable_peak(table, accesses), 0.0)
+
+    def test_needs_a_reset(self):
+        print("a pattern without reset cycles is refused")
+        with self.assertRaises(ValueError):
+            post.reset_cycles(pattern.recal_accesses())
+
+
 class CommandTest(unittest.TestCase):
 
     def run_post(self, bench, table):
@@ -323,6 +385,27 @@ class CommandTest(unittest.TestCase):
         result = self.run_post("recal", None)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("recal_cycles", result.stdout)
+
+    def test_prints_reset_figures(self):
+        print("the post command prints the reset figures from the shared table")
+        for bench in ("reset_write", "reset_read"):
+            accesses = pattern.SEQUENCES[bench]()
+            directory = tempfile.mkdtemp()
+            self.addCleanup(shutil.rmtree, directory)
+            write_table(reset_table(accesses), os.path.join(directory, "reset.txt"))
+            result = subprocess.run([sys.executable, "-m", "vicsa.post", bench, "--dir", directory],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+            self.assertEqual(figures["bits_read"], "68")
+            self.assertEqual(figures["bits_wrong"], "0")
+            self.assertEqual(figures["recal_cycles"], str(pattern.CAL_EDGES))
+            self.assertEqual(figures["trim_code_1_before"], "16")
+            self.assertEqual(figures["trim_code_1_after"], "17")
+            self.assertEqual("interrupted_bits_wrong" in figures, bench == "reset_read")
+        result = self.run_post("reset_write", None)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("bits_wrong", result.stdout)
 
     def test_garbled_table_fails(self):
         print("a garbled table fails the post command")

@@ -33,6 +33,12 @@ RECAL_EDGES = 18
 RECAL_RAMP_NS = 200.0
 RECAL_SETTLE_CYCLES = 2
 
+# The reset benches pull RST_N low RESET_ASSERT_NS after the rising edge of
+# the access that it interrupts, keep it low for RESET_HOLD_CYCLES idle
+# cycles, and release it as at power-up.
+RESET_ASSERT_NS = 3.0
+RESET_HOLD_CYCLES = 3
+
 # Standby current is averaged over this window after the clock stops
 STANDBY_WINDOW_NS = (50.0, 150.0)
 
@@ -130,11 +136,39 @@ def recal_accesses():
     return writes + ramp + request + reads
 
 
+def reset_words():
+    """The 16 words of the macro pattern, then row 4 in column position 1
+    with every bit opposite to the word in column 0 of the same row, which a
+    write enable of column 0 that glitches during this write would take."""
+    words = [Access("write", row, row % 4, macro_data(row)) for row in range(16)]
+    return words + [Access("write", 4, 1, macro_data(4) ^ 0xF)]
+
+
+def reset_accesses(interrupted):
+    """Every word written, RST_N asserted in the last write or in a read that
+    follows it, the search that follows reset release, and every word read
+    back. The reads take the column positions in turn."""
+    words = reset_words()
+    if interrupted == "write":
+        before = words
+    elif interrupted == "read":
+        before = words + [Access("read", 4, 1, words[-1].data)]
+    else:
+        raise ValueError(f"RST_N interrupts a write or a read, not {interrupted!r}")
+    hold = [Access("reset")] * RESET_HOLD_CYCLES
+    search = [Access("idle")] * CAL_EDGES
+    reads = [Access("read", word.row, word.column, word.data)
+             for column in range(4) for word in words if word.column == column]
+    return before + hold + search + reads
+
+
 SEQUENCES = {
     "macro": macro_accesses,
     "access": access_accesses,
     "standby": standby_accesses,
     "recal": recal_accesses,
+    "reset_write": lambda: reset_accesses("write"),
+    "reset_read": lambda: reset_accesses("read"),
 }
 
 
@@ -165,6 +199,21 @@ def reset_release_ns():
     """RST_N rises a little after edge RESET_EDGES - 1, so its first sampling
     edge is RESET_EDGES."""
     return edge_ns(RESET_EDGES - 1) + SETTLE_NS + 3.0
+
+
+def reset_window_ns(accesses):
+    """Moments at which RST_N falls inside the access before the reset
+    cycles and rises again after them, or None without reset cycles."""
+    indices = [index for index, access in schedule(accesses) if access.op == "reset"]
+    if not indices:
+        return None
+    if indices != list(range(indices[0], indices[-1] + 1)):
+        raise ValueError("the reset cycles are not consecutive")
+    position = indices[0] - schedule(accesses)[0][0] - 1
+    interrupted = accesses[position] if position >= 0 else Access("idle")
+    if interrupted.op not in ("read", "write"):
+        raise ValueError(f"RST_N must fall inside a read or a write, not an {interrupted.op} cycle")
+    return edge_ns(indices[0] - 1) + RESET_ASSERT_NS, edge_ns(indices[-1]) + SETTLE_NS + 3.0
 
 
 def last_edge(accesses):
@@ -213,6 +262,10 @@ def vector_lines(accesses):
         put(edge_ns(index), CLK=1)
         put(edge_ns(index) + PERIOD_NS / 2, CLK=0)
     put(reset_release_ns(), RST_N=1)
+    window = reset_window_ns(accesses)
+    if window:
+        put(window[0], RST_N=0)
+        put(window[1], RST_N=1)
     for index, access in schedule(accesses):
         put(edge_ns(index - 1) + SETTLE_NS, **levels(access))
     put(edge_ns(closing - 1) + SETTLE_NS, **levels(Access("idle")))

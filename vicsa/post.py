@@ -17,6 +17,9 @@ OUTPUTS = ["v(q3)", "v(q2)", "v(q1)", "v(q0)"]
 DOMAINS = ["bias", "amp", "array", "decode", "clock"]
 LEVEL_SUPPLY = "v(vdd_array)"
 
+# Both reset benches write one table
+TABLES = {"reset_write": "reset.txt", "reset_read": "reset.txt"}
+
 # Trim code bits of amplifier k, T4 (the sign) first
 TRIM_BITS = [[f"v(t{k}_{bit})" for bit in range(4, -1, -1)] for k in range(4)]
 
@@ -51,11 +54,12 @@ def read_word(table, moment):
     return bits
 
 
-def count_bits(table, accesses):
+def count_bits(table, accesses, reads=None):
     """Bits read and bits read wrong, each read sampled just before the edge
-    that follows it."""
+    that follows it. reads, if given, picks some (edge index, word) pairs of
+    the pattern's reads."""
     read, wrong = 0, 0
-    for index, expected in pattern.expected_reads(accesses):
+    for index, expected in pattern.expected_reads(accesses) if reads is None else reads:
         moment = (pattern.edge_ns(index + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
         bits = read_word(table, moment)
         for position, bit in enumerate(bits):
@@ -150,6 +154,72 @@ def recal_codes(table, accesses):
     after = pattern.edge_ns(index + pattern.RECAL_EDGES)
     return (codes_at(table, (request - SAMPLE_BEFORE_EDGE_NS) * 1e-9),
             codes_at(table, (after - SAMPLE_BEFORE_EDGE_NS) * 1e-9))
+
+
+def reset_cycles(accesses):
+    """Edge indices of the access that RST_N interrupts and of the first
+    access after the search that follows reset release."""
+    if pattern.reset_window_ns(accesses) is None:
+        raise ValueError("the pattern holds no reset cycle")
+    timed = pattern.schedule(accesses)
+    resets = [index for index, access in timed if access.op == "reset"]
+    after = [index for index, access in timed if index > resets[-1] and access.op in ("read", "write")]
+    if not after:
+        raise ValueError("no access follows the reset cycles")
+    return resets[0] - 1, after[0]
+
+
+def reset_recovery(table, accesses):
+    """READY's fall after RST_N is asserted and its return after release, in
+    seconds, and the rising clock edges from release up to READY. READY must
+    fall before release and return before the first access after it."""
+    asserted, released = (moment * 1e-9 for moment in pattern.reset_window_ns(accesses))
+    _, first_after = reset_cycles(accesses)
+    first = pattern.edge_ns(first_after) * 1e-9
+    time = column(table, "time")
+    half = value_at(time, supply_level(table), asserted) / 2
+    ready = column(table, "v(ready)")
+    fall = first_crossing(time, ready, half, -1, asserted, released)
+    try:
+        rise = first_crossing(time, ready, half, +1, released, first)
+    except WaveError:
+        raise WaveError(f"READY does not return after reset release before the access edge at "
+                        f"{first * 1e9:.2f} ns") from None
+    edges = crossings(time, column(table, "v(clk)"), half, +1)
+    return fall, rise, int(np.sum((edges > released) & (edges <= rise)))
+
+
+def reset_reads(accesses):
+    """The pattern's reads split into the one that RST_N interrupts, if any,
+    and those after the search, as (edge index, word) pairs."""
+    interrupted, first_after = reset_cycles(accesses)
+    reads = pattern.expected_reads(accesses)
+    return ([read for read in reads if read[0] == interrupted],
+            [read for read in reads if read[0] >= first_after])
+
+
+def cal_rises(table, accesses):
+    """Moments at which CAL leaves the logic and CAL_L the core's latch after
+    RST_N is asserted, in seconds."""
+    asserted, released = (moment * 1e-9 for moment in pattern.reset_window_ns(accesses))
+    time = column(table, "time")
+    half = value_at(time, supply_level(table), asserted) / 2
+    return tuple(first_crossing(time, column(table, name), half, +1, asserted, released)
+                 for name in ("v(cal)", "v(xcore.cal_l)"))
+
+
+def write_enable_peak(table, accesses, name="v(xcore.we0)"):
+    """Highest level of a write enable from RST_N's fall to the rising edge
+    after the interrupted access, in volts."""
+    asserted = pattern.reset_window_ns(accesses)[0] * 1e-9
+    interrupted, _ = reset_cycles(accesses)
+    end = pattern.edge_ns(interrupted + 1) * 1e-9
+    time = column(table, "time")
+    if end > time[-1]:
+        raise WaveError(f"the table ends at {time[-1] * 1e9:.2f} ns, before the edge at {end * 1e9:.2f} ns")
+    inside = (time >= asserted) & (time <= end)
+    points = np.concatenate(([asserted], time[inside], [end]))
+    return float(np.max(np.interp(points, time, column(table, name))))
 
 
 def read_energy(table, accesses):
@@ -255,7 +325,7 @@ def bias_figures(calibration, after_writes):
 
 def report(bench, directory):
     """Print the figures of one bench run."""
-    table = read_table(os.path.join(directory, f"{bench}.txt"))
+    table = read_table(os.path.join(directory, TABLES.get(bench, f"{bench}.txt")))
     accesses = pattern.SEQUENCES[bench]()
     check_ready_in_time(table)
     if bench == "macro":
@@ -300,6 +370,30 @@ def report(bench, directory):
             print(f"trim_code_{k}_before = {before[k]}")
         for k in range(4):
             print(f"trim_code_{k}_after = {after[k]}")
+    elif bench in ("reset_write", "reset_read"):
+        fall, rise, cycles = reset_recovery(table, accesses)
+        interrupted, after = reset_reads(accesses)
+        read, wrong = count_bits(table, accesses, after)
+        cal, latched = cal_rises(table, accesses)
+        index, first_after = reset_cycles(accesses)
+        asserted, released = pattern.reset_window_ns(accesses)
+        before = codes_at(table, (asserted - SAMPLE_BEFORE_EDGE_NS) * 1e-9)
+        found = codes_at(table, (pattern.edge_ns(first_after) - SAMPLE_BEFORE_EDGE_NS) * 1e-9)
+        print(f"{bench}: RST_N falls at {asserted:.2f} ns in the {accesses[index - pattern.schedule(accesses)[0][0]].op} "
+              f"at edge {index}, CAL rises at {cal * 1e9:.2f} ns and CAL_L at {latched * 1e9:.2f} ns, "
+              f"READY falls at {fall * 1e9:.2f} ns; RST_N rises at {released:.2f} ns and READY returns "
+              f"at {rise * 1e9:.2f} ns")
+        print(f"cal_cycles = {calibration_cycles(table)}")
+        print(f"recal_cycles = {cycles}")
+        print(f"we0_peak_v = {write_enable_peak(table, accesses):.4f}")
+        if interrupted:
+            print(f"interrupted_bits_wrong = {count_bits(table, accesses, interrupted)[1]}")
+        print(f"bits_read = {read}")
+        print(f"bits_wrong = {wrong}")
+        for k in range(4):
+            print(f"trim_code_{k}_before = {before[k]}")
+        for k in range(4):
+            print(f"trim_code_{k}_after = {found[k]}")
     elif bench == "standby":
         current = standby_current(table, accesses)
         print(f"idd_na = {sum(current.values()) * 1e9:.3f}")
@@ -311,7 +405,7 @@ def report(bench, directory):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["macro", "access", "standby", "recal"])
+    parser.add_argument("bench", choices=["macro", "access", "standby", "recal", "reset_write", "reset_read"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
     try:
