@@ -459,3 +459,61 @@ Search logic too slow for the falling edge
    and is registered the same way. ``flow`` then read 0.34 ns of setup slack
    at the slow corner and 1.53 ns at the fast one, 1.65 and 0.12 ns of hold
    slack, and no routing violation.
+
+Reset inside a write or a read
+   ``make reset-in-write`` runs two benches at tt with the drawn slice and
+   the logic acting. Each writes the 16 words of the macro pattern and a
+   17th word holding the opposite of row 4, column 0, in the same row, so
+   that a glitch of column 0's write enable would show on read-back. RST_N
+   then falls 3 ns after the rising edge of a write (first bench) or of a
+   read (second bench), is held for three cycles and released, and every
+   word is read back once READY returns. CAL rises about 1.1 ns after
+   RST_N falls, but the core latches it at the clock's edge, as review case
+   R10 asks. Both benches read 0 of 68 bits wrong, the interrupted read
+   returned its word, column 0's write enable peaked at 9.3 mV, and READY
+   returned 18 cycles after release. Mismatch and the other corners were not
+   run.
+
+Logic bench and reset test
+   The ``logic`` bench runs two Icarus benches. The first drives the logic
+   with four behavioural amplifiers whose offsets and trim steps, in
+   integer picoamperes, come from ``tests/cases/logic_cases.txt``, which
+   ``tests/cases/make_logic_cases.py`` writes from the model's own search:
+   260 calibrations from fixed seeds, offsets beyond full scale of both
+   signs, exactly on a trim level and 1 pA either side, and zero. Each read
+   decides on the code present at its rising edge and Q settles 8.3 ns
+   later. Calibrations start alternately from reset and from a request. The
+   second bench asserts reset with Q unknown, at power-up, in the middle of
+   the search and after READY, with the clock running and stopped, and
+   counts unknown output bits. It read 0 failures over 260 cases and 0
+   unknown bits. The planted search slip, which leaves for DONE one state
+   early, gave 135 failures.
+
+Read-error model
+----------------
+
+Cells and amplifiers cut to what the budget allows
+   The sense bench reads through the drawn slice with its 16 cells, and a
+   deck of 16 such slices cost about 3 s of CPU time for each instance in
+   every read. The model's amplifier deck therefore holds 12 schematic
+   amplifiers, each with its own bias, trim buffers, idle mux legs,
+   injectors and row 15's driver, on a column cut to row 15's cell, its
+   periphery and its bitline wire loads, and its cell deck holds 200 of those
+   columns. The 15 idle cells' leakage and the slice's extracted parasitics
+   are left out, and the trim weights are taken as 1, 2, 4 and 8 LSB. With
+   ``signoff sim model --at vdd=1.3`` on this revision's circuits the margin
+   sigma read 0.565 uA at tt against the sense bench's 0.620 uA over 50
+   samples in CI, 9% low, with a mean 0.22 uA lower. At fs_hot it read
+   0.677 uA and at ss_cold 0.472 uA. No draw failed at any of the three
+   corners, so each printed the bound 3e-7, and each took 3.7 to 4.4 CPU
+   minutes of simulation.
+
+Noise is an estimate
+   ngspice's devices are silent in a transient and it has no periodic noise
+   analysis, so the model takes the amplifier's noise from .noise in its
+   sensing state: the output noise of V(XL) - V(XR) from 1 kHz to 10 GHz,
+   referred to data-line current by the low-frequency transimpedance. That
+   gave 0.19 to 0.21 uA rms at tt, fs_hot and ss_cold, with the word line
+   off and on. KLU breaks .noise, so the noise deck's copy of the corner's
+   header leaves it out.
+

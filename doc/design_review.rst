@@ -101,9 +101,12 @@ A run named here is one that CI makes unless the row says otherwise.
      - minor
      - CAL is latched like the other inputs, and the logic's reset is
        released on the clock.
-     - The RTL's reset synchroniser. The make target that asserts RST_N
-       inside a write and a read is not built yet and stands in the pending
-       list.
+     - ``make reset-in-write`` (outside CI) asserts RST_N 3 ns into a write
+       and into a read at tt, lets the logic search again and reads back
+       all 17 words; a word in the same row as the interrupted write holds
+       its opposite. Both runs read 0 of 68 bits wrong, with column 0's
+       write enable peaking at 9.3 mV. The reset test of the ``logic``
+       bench (row logic_reset) covers the outputs after reset.
    * - R11
      - With a pull-down to access ratio near 2 the worst read SNM of 30
        samples at the weak-pfet skew and 85 C is 48 to 63 mV.
