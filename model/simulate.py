@@ -7,8 +7,9 @@ import sys
 import numpy as np
 
 from vicsa.measure import first_crossing, logic_level, value_at
-from vicsa.sense import (CEILING, CODE_RAMP, HOLD_EDGE, SEARCH_LIMIT, SWITCH_EDGE, SWITCH_TIME, Bench,
-                         SimulationError, has_error, nominal, NOMINAL_LSB, sample_time, trim_code)
+from vicsa.pipe import Session, SimulationError, has_error
+from vicsa.sense import (CEILING, CODE_RAMP, HOLD_EDGE, SEARCH_LIMIT, SWITCH_EDGE, SWITCH_TIME, Bench, nominal,
+                         NOMINAL_LSB, sample_time, trim_code)
 from vicsa.waves import WaveError, column, read_table
 
 # Tables that the model reads
@@ -118,60 +119,6 @@ def mismatch_header(header, directory, klu=True):
     with open(path, "w") as handle:
         handle.write("\n".join(out) + "\n")
     return path
-
-
-class Session:
-    """One ngspice process, fed through its pipe."""
-
-    def __init__(self, directory, deck, log_name):
-        self.directory = directory
-        self.count = 0
-        self.log = open(os.path.join(directory, log_name), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=directory, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
-        self.command("set wr_singlescale")
-        self.command("set wr_vecnames")
-
-    def command(self, text):
-        self.count += 1
-        marker = f"model_done_{self.count}"
-        try:
-            self.process.stdin.write(f"{text}\necho {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"ngspice left the pipe; see {self.log.name}") from None
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            output.append(line)
-        else:
-            raise SimulationError(f"ngspice ended in the middle of '{text}'; see {self.log.name}")
-        text_out = "".join(output)
-        if has_error(text_out):
-            raise SimulationError(f"ngspice reported an error at '{text}'; see {self.log.name}")
-        return text_out
-
-    def ask(self, words):
-        tag = words.split()[0]
-        for line in self.command(f"echo {words}").splitlines():
-            fields = line.split()
-            if fields[:1] == [tag] and len(fields) == 2:
-                return fields[1]
-        raise SimulationError(f"ngspice did not answer '{words}'")
-
-    def close(self):
-        if self.process is not None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-            self.process = None
-        self.log.close()
 
 
 class Search:

@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass, replace
 
 from vicsa.measure import crossings, first_crossing, logic_level, value_at
+from vicsa.pipe import Session, SimulationError, has_error
 from vicsa.waves import WaveError, column, read_table
 
 PERIOD = 20e-9
@@ -72,10 +73,6 @@ SUPPLIES = (1.3, 1.95)
 # Nominal LSB and cell current, below and above 1.5 V, that place the first guesses
 NOMINAL_LSB = (0.52e-6, 0.7e-6)
 NOMINAL_CELL = (18e-6, 30e-6)
-
-
-class SimulationError(RuntimeError):
-    """ngspice failed or left no table."""
 
 
 @dataclass(frozen=True)
@@ -277,9 +274,7 @@ class Bench:
         self.header = header
         self.netlist = netlist
         self.supply = supply
-        self.process = None
-        self.log = None
-        self.count = 0
+        self.session = None
         self.replayed = None
         self.code = 0
         self.step_scale = 1.0
@@ -421,49 +416,17 @@ class Bench:
             lines.append(f"vc_{control} {control} 0 pulse(0 0 0 100p 100p 10n 20n)")
         lines.append(".end")
         path = self.write("sense_run.sp", "\n".join(lines) + "\n")
-        self.log = open(os.path.join(self.directory, "sense_run.log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", path], cwd=self.directory, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
-        self.command("set wr_singlescale")
-        self.command("set wr_vecnames")
+        self.session = Session(self.directory, path, "sense_run.log")
         self.replayed = None
         self.code = 0
 
     def stop(self):
-        if self.process is not None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-            self.process = None
-        if self.log is not None:
-            self.log.close()
-            self.log = None
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
     def command(self, text):
-        """Send one command and wait until ngspice has done it."""
-        self.count += 1
-        marker = f"vicsa_done_{self.count}"
-        try:
-            self.process.stdin.write(f"{text}\necho {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError("ngspice left the pipe; see sense_run.log") from None
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            output.append(line)
-        else:
-            raise SimulationError("ngspice ended in the middle of a command; see sense_run.log")
-        text_out = "".join(output)
-        if has_error(text_out):
-            raise SimulationError(f"ngspice reported an error at '{text}'; see sense_run.log")
-        return text_out
+        return self.session.command(text)
 
     def read_step_scale(self):
         """The configuration's step_scale, from the session's variables; 1
@@ -474,13 +437,7 @@ class Bench:
         return self.step_scale
 
     def ask(self, words):
-        """The value that ngspice echoes after a tag."""
-        tag = words.split()[0]
-        for line in self.command(f"echo {words}").splitlines():
-            fields = line.split()
-            if fields[:1] == [tag] and len(fields) == 2:
-                return fields[1]
-        raise SimulationError(f"ngspice did not answer '{words}'")
+        return self.session.ask(words)
 
     def replay(self, edges, edge):
         """Alter the replayed controls unless the last read used the same."""
@@ -565,11 +522,6 @@ def worst(values):
     if not values:
         raise ValueError("no figures to take the worst of")
     return max(abs(value) for value in values)
-
-
-def has_error(text):
-    """ngspice's own error lines."""
-    return any(line.lstrip().lower().startswith("error") for line in text.splitlines())
 
 
 def search(bench, mode, edges, code, guess):
