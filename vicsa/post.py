@@ -132,18 +132,25 @@ def recalibration(table, accesses):
     index = next(index for index, access in pattern.schedule(accesses) if access.op == "request")
     first = pattern.edge_ns(index + pattern.RECAL_EDGES) * 1e-9
 
-    # READY crosses half the supply that it sees after the step
+    return ready_cycle(table, request, first, request, first, "the request")
+
+
+def ready_cycle(table, start, fall_by, counted_from, first, what):
+    """READY's fall after start and before fall_by, its return after both
+    the fall and counted_from and before first, and the rising clock edges
+    from counted_from up to the return. READY crosses half the supply that
+    it sees at start."""
     time = column(table, "time")
-    half = value_at(time, supply_level(table), request) / 2
+    half = value_at(time, supply_level(table), start) / 2
     ready = column(table, "v(ready)")
-    fall = first_crossing(time, ready, half, -1, request, first)
+    fall = first_crossing(time, ready, half, -1, start, fall_by)
     try:
-        rise = first_crossing(time, ready, half, +1, fall, first)
+        rise = first_crossing(time, ready, half, +1, max(fall, counted_from), first)
     except WaveError:
-        raise WaveError(f"READY does not return after the request before the access edge at "
+        raise WaveError(f"READY does not return after {what} before the access edge at "
                         f"{first * 1e9:.2f} ns") from None
     edges = crossings(time, column(table, "v(clk)"), half, +1)
-    return fall, rise, int(np.sum((edges > request) & (edges <= rise)))
+    return fall, rise, int(np.sum((edges > counted_from) & (edges <= rise)))
 
 
 def recal_codes(table, accesses):
@@ -176,17 +183,7 @@ def reset_recovery(table, accesses):
     asserted, released = (moment * 1e-9 for moment in pattern.reset_window_ns(accesses))
     _, first_after = reset_cycles(accesses)
     first = pattern.edge_ns(first_after) * 1e-9
-    time = column(table, "time")
-    half = value_at(time, supply_level(table), asserted) / 2
-    ready = column(table, "v(ready)")
-    fall = first_crossing(time, ready, half, -1, asserted, released)
-    try:
-        rise = first_crossing(time, ready, half, +1, released, first)
-    except WaveError:
-        raise WaveError(f"READY does not return after reset release before the access edge at "
-                        f"{first * 1e9:.2f} ns") from None
-    edges = crossings(time, column(table, "v(clk)"), half, +1)
-    return fall, rise, int(np.sum((edges > released) & (edges <= rise)))
+    return ready_cycle(table, asserted, released, released, first, "reset release")
 
 
 def reset_reads(accesses):
