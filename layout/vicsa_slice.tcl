@@ -827,8 +827,14 @@ proc draw_sa {} {
             lappend groups [list $net]
         }
     }
+    # Keep an empty slot on each side of a trim unit's trunk. A switched-on
+    # unit's node rides on the trim node at SEN, and charge drawn through
+    # its coupling to an idle unit's node opposes the unit's current.
+    set units {U0 U1 U2 U3 UH}
+    set guard 1
     array set taken {}
     foreach group $groups {
+        set margin [expr {[lindex $group 0] in $units ? $guard : 0}]
         set xs {}
         foreach net $group {
             set own($net) {}
@@ -849,8 +855,10 @@ proc draw_sa {} {
             set free 1
             for {set i 0} {$i < $n} {incr i} {
                 set x [expr {($k + $i * $stride) * $trunk_pitch}]
-                if {[info exists taken([expr {$k + $i * $stride}])]} {
-                    set free 0
+                for {set j -$margin} {$j <= $margin} {incr j} {
+                    if {[info exists taken([expr {$k + $i * $stride + $j}])]} {
+                        set free 0
+                    }
                 }
                 foreach sx $own([lindex $group $i]) {
                     if {abs($sx - $x) < 0.35} {
@@ -863,7 +871,9 @@ proc draw_sa {} {
             }
         }
         for {set i 0} {$i < $n} {incr i} {
-            set taken([expr {$k + $i * $stride}]) 1
+            for {set j -$margin} {$j <= $margin} {incr j} {
+                set taken([expr {$k + $i * $stride + $j}]) 1
+            }
             set trunk_x([lindex $group $i]) [expr {($k + $i * $stride) * $trunk_pitch}]
         }
     }

@@ -93,12 +93,10 @@ def plot(output_folder):
         plt.close(figure)
         print(f"plot_datasheet: wrote {path}")
 
-    def supply_curve(bench, figure_name, label, name, log=False):
+    def supply_curve(bench, figure_name, label, name):
         figure, axis = plt.subplots(figsize=(4.2, 3), dpi=80)
         for corner, points in sorted(sweep(swept, bench, figure_name).items()):
             axis.plot([p[0] for p in points], [p[1] for p in points], "o-", label=corner)
-        if log:
-            axis.set_yscale("log")
         axis.set_xlabel("supply (V)")
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
@@ -108,7 +106,24 @@ def plot(output_folder):
     # Access, energy and read errors against supply
     supply_curve("access", "t_access_ns", "read access (ns)", "access_vs_supply.png")
     supply_curve("macro", "read_energy_pj", "read energy (pJ)", "energy_vs_supply.png")
-    supply_curve("model", "ber", "read bit-error probability", "ber_vs_supply.png", log=True)
+
+    # Modelled error probability, with the margin in its own sigmas beside it
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3), dpi=80)
+    means, sigmas = sweep(swept, "model", "margin_mean_ua"), sweep(swept, "model", "margin_sigma_ua")
+    for corner, points in sorted(sweep(swept, "model", "ber").items()):
+        left.semilogy([p[0] for p in points], [p[1] for p in points], "o-", label=corner)
+        ratio = [(supply, mean / sigma) for (supply, mean), (_, sigma) in zip(means[corner], sigmas[corner])]
+        right.plot([p[0] for p in ratio], [p[1] for p in ratio], "o-", label=corner)
+    left.axhline(1e-6, color="red", linewidth=0.6)
+    left.set_ylim(1e-8, 1e-4)
+    left.set_xlabel("supply (V)")
+    left.set_ylabel("read bit-error probability")
+    right.set_xlabel("supply (V)")
+    right.set_ylabel("margin mean / sigma")
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=8)
+    save(figure, "ber_vs_supply.png")
 
     # Offsets over the mismatch run, one column a corner
     figure, axis = plt.subplots(figsize=(5.6, 3), dpi=80)
