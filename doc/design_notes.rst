@@ -144,48 +144,64 @@ Comparator too slow on the drawn slice
    reads the last window closing 9.48 ns after the edge at ss, 0 C and 1.3 V,
    within CLK high.
 
-Residual offset over the limit at fs_hot (open)
+Residual offset over the limit at fs_hot
    In the CI run of revision 13da1df, with the drawn slice, one of 80
-   runs read a residual of 1.16 uA (fs_hot, sample 6), and two more fs_hot
-   samples read 0.91 and 0.97 uA. In the CI run of this revision, with the
-   narrower enables, fs_hot sample 9 reads 1.09 uA and three more fs_hot
-   samples 0.93 to 0.97 uA. Each of them has a decision point that moves 0.6 to 0.7 uA for a
-   strobe 0.5 ns later: at 85 C the starved stages run faster while the X
-   nodes settle no faster, so fs_hot leaves the amplifier the least time
-   (SAE 2.3 ns after SEN). The three recorded attempts at this row are the
-   first cut (0.04 to 12.6 uA), the replica-clamp amplifier before its
-   comparator was buffered (up to 1.85 uA on the schematic) and this design
-   (0.004 to 1.16 uA, and 0.003 to 1.09 uA with the narrower enables). A
-   later strobe at the hot corners, without a later
-   last window at ss and 0 C, is the next step.
+   runs read a residual of 1.16 uA (fs_hot, sample 6), and in the CI run of
+   revision 19eb173, with the narrower enables, fs_hot sample 9 read
+   1.09 uA. Three attempts did not close it: the first cut (0.04 to
+   12.6 uA), the replica-clamp amplifier before its comparator was buffered
+   (up to 1.85 uA on the schematic) and the buffered comparator (0.004 to
+   1.16 uA, and 0.003 to 1.09 uA with the narrower enables). The cause was
+   then found in the trim (see Least bit lost where bit 1 is clear), and the
+   fourth attempt spaced the trim units' trunks in the slice. ``signoff sim
+   sense --samples 16`` on the extracted slice then read 0.016 to 0.57 uA
+   at tt, 0.032 to 0.30 uA at ss_cold, 0.026 to 0.82 uA at ff_hot, 0.025 to
+   0.47 uA at sf_cold and 0.14 to 0.80 uA at fs_hot (sample 9 at 0.70 uA).
+   The CI run of revision 80f53b0 read the same figures, and the row is
+   met. The same ``signoff sim`` command also read ff at 85 C and 1.3 V,
+   which is no corner of the specification, at up to 1.35 uA.
 
 Least bit lost where bit 1 is clear (open)
    The read-error model's amplifier deck measured the half unit's trip shift
    at 0.99 LSB at tt, 1.32 at fs_hot and 0.62 at ss_cold on the schematic,
    although a DC run of the bias and the units reads its current at 0.46 to
-   0.47 of a unit at all three corners. ``make staircase`` then
-   searched the trip at every magnitude of both signs on the drawn slice at
-   tt and fs_hot, 1.3 V, without mismatch. Setting bit 0
-   where bit 1 is clear moved the trip by -0.03 to +0.22 uA at tt and by
-   -0.07 to +0.04 uA at fs_hot, against 0.47 to 0.52 uA where bit 1 is set.
-   The staircase is therefore not monotonic at fs_hot, the search cannot
-   resolve its last bit there, and the residual can reach an LSB and more,
-   which fits the 1.09 uA of fs_hot sample 9. In the 50-sample run at tt
-   the residual averages 0.76 LSB against the quarter LSB that rounding
-   gives. The cause found so far is the capacitance that a switched-on unit
-   brings to the trim node, which rides on the X node as it moves at SEN, so
-   that charge drawn during the read opposes the unit's current. The
-   extraction couples U0 to U1 by 3.8 fF and to T3_N by 1.4 fF, and the
-   steps recover where both nodes move together. Routing the unit nodes
-   apart, or injecting at a node that does not move at SEN, is the next
-   step.
+   0.47 of a unit at all three corners. ``make staircase`` then searched the
+   trip at every magnitude of both signs on the drawn slice at tt and
+   fs_hot, 1.3 V, without mismatch. Setting bit 0 where bit 1 is clear moved
+   the trip by -0.03 to +0.22 uA at tt and by -0.07 to +0.04 uA at fs_hot,
+   against 0.47 to 0.52 uA where bit 1 is set. The staircase was therefore
+   not monotonic at fs_hot, the search could not resolve its last bit
+   there, and the residual could reach an LSB and more. In the 50-sample run
+   at tt the residual averaged 0.76 LSB against the quarter LSB that
+   rounding gives.
+
+   A switched-on unit's node rides on the trim node, which moves with the X
+   node at SEN, and the charge drawn through its capacitance to nodes that
+   stay still opposes the unit's current, about 0.1 uA for each fF at
+   fs_hot. The slice routed the five unit nodes on neighbouring metal 3
+   trunks, which coupled U0 to U1 by 3.8 fF and to T3_N by 1.4 fF. Deleting
+   those two capacitors from the extracted netlist made bit 0's step
+   independent of bit 1, and deleting every wiring capacitance of the unit
+   nodes brought every bit-0 step to 0.47 uA or more. Each unit's trunk now
+   keeps an empty slot on either side (U0 to U1 2.1 fF, U0 to T3_N 0.7 fF),
+   with the devices, outline and ports unchanged, and the slice's DRC and LVS
+   still pass. ``make staircase`` is then monotonic at both corners: bit 0
+   moves the trip by 0.23 to 0.29 uA at tt and 0.08 to 0.58 uA at fs_hot
+   where bit 1 is clear, and by 0.34 to 0.46 uA where it is set. The steps
+   are still short of an LSB, because the rest of each unit node's
+   capacitance, about 4.5 fF of wiring and the junctions, still rides on the
+   trim node. A cascode that holds the unit nodes still at SEN, or injection
+   at a node that does not move at SEN, is the next step.
 
 Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
    0.5 ns later. In the CI run of this revision, on the extracted slice, it
    reads 0.001 to 0.98 uA over 16 samples a corner (0.22 to 0.98 uA at
    fs_hot), above the 0.1 uA aimed at in 44 of the 80 runs: every fs_hot
-   sample, 14 at tt, six at ss_cold and at sf_cold, and two at ff_hot. The X
+   sample, 14 at tt, six at ss_cold and at sf_cold, and two at ff_hot. In
+   the CI run of revision 80f53b0, with the trim trunks spaced, it was above
+   0.1 uA in 42 of the 80 runs (every fs_hot sample, 15 at tt, seven at
+   sf_cold, three at ss_cold and one at ff_hot), up to 0.88 uA. The X
    nodes still rise about 0.25 V at SEN, and the trim units' nodes follow
    them slowly. The residual, which calibration and use both see at the same
    strobe, stays within its row everywhere but at fs_hot.
@@ -506,7 +522,10 @@ Cells and amplifiers cut to what the budget allows
    samples in CI, 9% low, with a mean 0.22 uA lower. At fs_hot it read
    0.677 uA and at ss_cold 0.472 uA. No draw failed at any of the three
    corners, so each printed the bound 3e-7, and each took 3.7 to 4.4 CPU
-   minutes of simulation.
+   minutes of simulation. In the CI run of revision 80f53b0 the model read
+   the bound 3e-7 at all five corners, 3.8 CPU minutes a run on average,
+   and its margin sigma of 0.565 uA lay 2.9% under the sense bench's
+   0.582 uA over 50 samples.
 
 Noise is an estimate
    ngspice's devices are silent in a transient and it has no periodic noise

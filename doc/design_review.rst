@@ -308,9 +308,12 @@ A run named here is one that CI makes unless the row says otherwise.
        about an LSB where it is set, so at fs_hot the staircase is not
        monotonic and the search cannot resolve its last bit.
      - serious
-     - Not fixed. A switched-on unit brings its node's capacitance, coupled
-       to its neighbours' nodes in the layout, to the trim node, which moves
-       with the X node at SEN. Routing the unit nodes apart, or injecting at
-       a node that does not move at SEN, is the next step.
+     - Partly fixed. A switched-on unit brings its node's capacitance,
+       coupled to its neighbours' nodes in the layout, to the trim node,
+       which moves with the X node at SEN. The unit trunks now keep an empty
+       slot on each side, and the staircase is monotonic at tt and fs_hot,
+       but bit 0 still moves the trip by as little as 0.08 uA where bit 1 is
+       clear. A cascode that holds the unit nodes still at SEN is the next
+       step.
      - ``make staircase`` (recorded in the design notes); the model's
-       ``half_unit_ua``; row residual_offset, pending.
+       ``half_unit_ua``; row residual_offset.

@@ -42,36 +42,47 @@ dummy read in every cycle.
 
 ## Results
 
-Each figure below was printed by the `signoff run` that CI made on a clean clone, with the
-circuits and benches of this revision, and a range covers the corners, temperatures and
-mismatch samples of that run.
-The column "from" says whether the bench simulated the extracted slice or schematics only.
-The model of the read-error rate is not built yet.
+Each figure below was printed by the `signoff run` that CI made on a clean clone of revision
+80f53b0, whose circuits, logic and benches this revision keeps, and a range covers the
+corners, temperatures and mismatch samples of that run. The column "from" says whether the
+figure comes from the model, from a bench that simulated the extracted slice, or from
+schematics only. The run took 50 minutes on 8 cores (2995 s), 35.8 CPU minutes per core at
+best.
 
 | Figure | Limit | Result | Bench and conditions | From |
 |---|---|---|---|---|
 | Bits read wrong, every corner | 0 | 0 | macro, 5 corners | extracted slice |
 | Bits read wrong at 1.2 V (stretch) | 0 | 0 | macro, tt, 1.2 V | extracted slice |
 | Bits written and read back | at least 128 | 128 | macro | extracted slice |
-| Calibration cycles | at most 40 | 14 at every corner | macro | extracted slice |
-| Read access at 1.3 V | at most 10 ns | 5.13 to 8.31 ns | access, 0 and 85 C | extracted slice |
-| Residual offset after trim | at most 1 uA | 0.003 to 1.09 uA; over the limit in 1 of 80 runs, at fs_hot | sense, 16 samples a corner | extracted slice |
+| Calibration cycles | at most 40 | 18 at every corner | macro | extracted slice |
+| Read access at 1.3 V | at most 10 ns | 5.12 to 8.31 ns | access, 0 and 85 C | extracted slice |
+| Residual offset after trim | at most 1 uA | 0.016 to 0.82 uA | sense, 16 samples a corner | extracted slice |
 | Offset before trim (reported) | | 0.006 to 4.14 uA | sense | extracted slice |
 | Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.33 to 0.71 uA | sense | extracted slice |
-| Margin sigma at 1.3 V (stretch) | | 0.62 uA, none missing | sense, tt, 50 samples | extracted slice |
+| Margin sigma at 1.3 V (stretch) | | 0.582 uA, none missing | sense, tt, 50 samples | extracted slice |
 | Read energy | at most 11 pJ | 14.2 pJ | macro, tt, 1.8 V | extracted slice |
+| Read bit-error probability at 1.3 V | at most 1e-6 | 3e-7 at every corner, the bound of 1e7 draws with none failing | model | model |
+| Model samples | at least 1e7 | 1e7 | model | model |
+| Model margin sigma at 1.3 V (stretch) | | 0.565 uA | model, tt | model |
+| Model against transistors, margin sigma | within 25% | 2.9% | goal model_agreement | model and extracted slice |
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 23.9 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
 | Clamp loop gain | at most 0.9 | 0.053 to 0.088 | sa_loop | schematic |
 | Bias start-up | at most 200 ns | 93 to 157 ns | startup | schematic |
 | Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
 | Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 85 uA | standby | extracted slice |
+| Logic against the model | 0 failures, at least 100 cases | 0 failures in 260 calibrations | logic | Icarus |
+| Logic outputs unknown after reset | 0 | 0 | logic | Icarus |
+| Setup slack, slow and fast | at least 0 | 0.339 and 1.531 ns | flow, 5% derate | routed logic |
+| Hold slack, slow and fast | at least 0 | 1.651 and 0.123 ns | flow, 5% derate | routed logic |
+| Routing violations | 0 | 0 | flow | routed logic |
+| Planted faults | caught | 3 of 3 | signoff's fault runs | |
 | Slice DRC, LVS, extraction and read and write | clean, match, 0 bits wrong | passed | signoff/vicsa_slice.toml | extracted slice |
 
-The residual offset misses in one sample at fs_hot, where the decision is still moving at
-the strobe, and the read energy is over the limit. Both stand in `signoff/pending` with the
-other open items. The Design notes under `doc/` describe each of them, and the Design
-review lists the faults found in the plan with their fixes.
+The read energy is over the limit and stands in `signoff/pending` with its three recorded
+attempts. The Design notes under `doc/` describe it and the other open items, the Design
+review lists the faults found in the plan with their fixes, and the user guide is
+`doc/datasheet.rst`.
 
 ![The drawn slice: 16 cells above their periphery, the amplifier below](doc/vicsa_slice_layout.png)
 
@@ -83,8 +94,10 @@ of the same CI run.
 
 ## Getting started
 
-You need ngspice with d_cosim, Verilator, Icarus Verilog, xschem, the SKY130 PDK under
-`PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, and the sign-off command `signoff`.
+You need ngspice with d_cosim, Verilator, Icarus Verilog, xschem, Magic, OpenROAD with
+Yosys and the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the SKY130
+PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, and the sign-off command
+`signoff`. The plots need matplotlib.
 `.ci/run` installs what is missing and runs everything that CI runs.
 
 ```
@@ -96,7 +109,7 @@ make check    # build, then run the logic's search test and the Python tests
 they miss, and it fails only when a simulation fails or gives no figures. The sign-off
 command `signoff` is a tool that the project needs: `signoff run signoff/vicsa.toml` signs
 off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. In CI the two took
-34 minutes on 8 cores, 31 CPU minutes per core at best. The last line of each is the
+50 minutes on 8 cores, 36 CPU minutes per core at best. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
@@ -104,8 +117,13 @@ Runs outside CI are make targets: `make layout` draws the slice, `make convergen
 `access` and `sense` with the tolerance and step ceiling halved, `make crossings` runs each
 block's shortest bench at the crossed corners of `benches/crossings.toml`, and `make
 residual-cross` reads the residual with codes found at the far ends of the temperature and
-supply ranges, and `make recalibrate` steps the supply between the ends of its range, requests
-a new search and reads the words back. Their results are recorded in the Design notes.
+supply ranges, `make recalibrate` steps the supply between the ends of its range, requests
+a new search and reads the words back, `make reset-in-write` asserts RST_N inside a write and
+inside a read and reads every word back, and `make staircase` searches the trip at every trim
+code. Their results are recorded in the Design notes. `make sweep` runs the access, macro and
+model benches over the supply for the datasheet's curves, which `tools/plot_datasheet.py`
+draws from the tables under `doc/data`, and `make flow` takes the logic through the OpenROAD
+flow into `build/flow`. The user guide is `doc/datasheet.rst`.
 
 ## Operation
 
