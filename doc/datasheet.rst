@@ -155,9 +155,10 @@ The codes hold the offsets at the supply and temperature at which they were
 found. After the supply or the temperature has moved, raise REQ for one cycle
 while READY is high. REQ is registered at the falling edge, and at the next one
 CAL rises, READY falls and the codes return to 0. The search repeats and READY
-rises again 18 cycles after the edge that registered REQ. The stored words are kept. Hold CEN high from the
-first rising edge after REQ is registered until READY is high again: a write in
-that window is lost, and a read returns the amplifiers' calibration decisions.
+rises again 18 cycles after the edge that registered REQ. The stored words are
+kept. Hold CEN high from the first rising edge after REQ is registered until
+READY is high again: a write in that window is lost, and a read returns the
+amplifiers' calibration decisions.
 
 Results
 -------
