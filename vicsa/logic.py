@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -127,6 +128,9 @@ def main():
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"CPU time of the simulations: {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
 
     for line in model_failures + reset_failures:
         print(f"logic: {line}")

@@ -205,6 +205,14 @@ def cal_rises(table, accesses):
                  for name in ("v(cal)", "v(xcore.cal_l)"))
 
 
+def print_codes(before, after):
+    """Each amplifier's trim code before and after a new search."""
+    for k in range(4):
+        print(f"trim_code_{k}_before = {before[k]}")
+    for k in range(4):
+        print(f"trim_code_{k}_after = {after[k]}")
+
+
 def write_enable_peak(table, accesses, name="v(xcore.we0)"):
     """Highest level of a write enable from RST_N's fall to the rising edge
     after the interrupted access, in volts."""
@@ -363,10 +371,7 @@ def report(bench, directory):
         print(f"recal_cycles = {cycles}")
         print(f"bits_read = {read}")
         print(f"bits_wrong = {wrong}")
-        for k in range(4):
-            print(f"trim_code_{k}_before = {before[k]}")
-        for k in range(4):
-            print(f"trim_code_{k}_after = {after[k]}")
+        print_codes(before, after)
     elif bench in ("reset_write", "reset_read"):
         fall, rise, cycles = reset_recovery(table, accesses)
         interrupted, after = reset_reads(accesses)
@@ -387,10 +392,7 @@ def report(bench, directory):
             print(f"interrupted_bits_wrong = {count_bits(table, accesses, interrupted)[1]}")
         print(f"bits_read = {read}")
         print(f"bits_wrong = {wrong}")
-        for k in range(4):
-            print(f"trim_code_{k}_before = {before[k]}")
-        for k in range(4):
-            print(f"trim_code_{k}_after = {found[k]}")
+        print_codes(before, found)
     elif bench == "standby":
         current = standby_current(table, accesses)
         print(f"idd_na = {sum(current.values()) * 1e9:.3f}")
