@@ -300,11 +300,15 @@ Residual with codes found elsewhere
    schematic amplifier before its last two changes the same run read up to
    2.2 uA. The codes therefore hold only near the conditions at which they
    were found, and the logic now takes a recalibration request (REQ) that
-   repeats the search without a reset. With this revision's circuits,
-   ``make recalibrate`` calibrates at tt and 1.3 V, writes 16 words, ramps every supply to 1.95 V, requests a
+   repeats the search without a reset. With the circuits and logic of
+   revision 19eb173, before the logic registered its decisions and the
+   request, ``make recalibrate`` calibrates at tt and 1.3 V, writes 16 words, ramps every supply to 1.95 V, requests a
    new search and reads the words back. Both that run and the opposite step
    (1.95 V to 1.3 V) read 64 of 64 bits right, and READY returned 13 cycles
-   after REQ was sampled. The codes moved by one step (from sign 0,
+   after REQ was sampled. With the registered request it returns 18 cycles
+   after the edge that registers REQ, which the logic bench and the search
+   test check in Icarus; ``make recalibrate`` was not run again. The codes
+   moved by one step (from sign 0,
    magnitude 2 to magnitude 1, and back). Without mismatch the four
    amplifiers find the same code, so this run shows that the request works
    and that the words survive the ramp, not the residual of a mismatched

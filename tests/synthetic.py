@@ -78,9 +78,10 @@ def recal_table(accesses, supplies=(1.3, 1.95), before=(0b00010, 0b10000, 0b0111
 
     Every supply ramps from supplies[0] to supplies[1] where the sequence
     says, and every voltage but V(VBP) follows it. READY falls at the falling
-    edge that samples REQ and returns ready_delay_edges later (default
-    RECAL_EDGES); T holds the codes before until READY falls, 0 during the
-    search, and the codes after once READY is back.
+    edge after the one that registers REQ and returns ready_delay_edges
+    after the registering edge (default RECAL_EDGES); T holds the codes
+    before until READY falls, 0 during the search, and the codes after once
+    READY is back.
     """
     table = core_table(accesses, supply=1.0, codes=before, flip=flip)
     time = table["time"]
@@ -92,8 +93,9 @@ def recal_table(accesses, supplies=(1.3, 1.95), before=(0b00010, 0b10000, 0b0111
 
     if ready_delay_edges is None:
         ready_delay_edges = pattern.RECAL_EDGES
-    restart = (pattern.request_ns(accesses)[0] + pattern.PERIOD_NS / 2 - pattern.SETTLE_NS) * 1e-9 + 0.3e-9
-    back = restart + ready_delay_edges * pattern.PERIOD_NS * 1e-9
+    registered = (pattern.request_ns(accesses)[0] + pattern.PERIOD_NS / 2 - pattern.SETTLE_NS) * 1e-9 + 0.3e-9
+    restart = registered + pattern.PERIOD_NS * 1e-9
+    back = registered + ready_delay_edges * pattern.PERIOD_NS * 1e-9
     searching = (time >= restart) & (time < back)
     table["v(ready)"][searching] = 0.0
     for k, code in enumerate(after):

@@ -223,7 +223,8 @@ class RecalTest(unittest.TestCase):
             table = recal_table(self.accesses, supplies=supplies)
             fall, rise, cycles = post.recalibration(table, self.accesses)
             self.assertEqual(cycles, pattern.RECAL_EDGES)
-            self.assertAlmostEqual(rise - fall, pattern.RECAL_EDGES * pattern.PERIOD_NS * 1e-9, delta=0.1e-9)
+            # READY falls one edge after the edge that registers REQ
+            self.assertAlmostEqual(rise - fall, (pattern.RECAL_EDGES - 1) * pattern.PERIOD_NS * 1e-9, delta=0.1e-9)
             self.assertEqual(post.recal_codes(table, self.accesses),
                              ([0b00010, 0b10000, 0b01111, 0b11011], [0b00011, 0b10001, 0b01110, 0b11010]))
             self.assertEqual(post.count_bits(table, self.accesses), (64, 0))

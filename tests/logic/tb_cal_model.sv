@@ -71,7 +71,7 @@ module tb_cal_model;
 
     start(by_request);
     if (by_request) begin
-      // READY falls at the falling edge that samples REQ
+      // READY falls at the falling edge after the one that registers REQ
       @(negedge clk);
       #1;
     end
