@@ -46,7 +46,9 @@ A run named here is one that CI makes unless the row says otherwise.
      - A half-unit device on the sign side is switched on once the search
        ends (while CAL is low), which rounds the residual to half an LSB.
      - The search test in ``make check`` (0.95, 5.9, 6.1 and m + 0.9 LSB in
-       both signs); row residual_offset.
+       both signs); the ``logic`` bench's truncation cases against the
+       model's search (row logic_bench); row residual_offset. The model
+       finds the half unit's step at 0.62 to 1.32 LSB (case M1).
    * - R4
      - Near the clamp voltage the mux nfet is off, and a 0.84/0.15 um pfet
        at ss and 0 C passes less than the cell current.
