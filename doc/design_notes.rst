@@ -529,7 +529,13 @@ Cells and amplifiers cut to what the budget allows
    minutes of simulation. In the CI run of revision 80f53b0 the model read
    the bound 3e-7 at all five corners, 3.8 CPU minutes a run on average,
    and its margin sigma of 0.565 uA lay 2.9% under the sense bench's
-   0.582 uA over 50 samples.
+   0.582 uA over 50 samples. ``signoff sim model --corner tt,fs_hot --at
+   vdd=1.3 -D trtol=0.5 -D step_scale=0.5`` moved the margin sigma from
+   0.565 to 0.564 uA at tt and from 0.677 to 0.678 uA at fs_hot, the LSB
+   and the half unit by under 1%, and left the error bound at 3e-7. The
+   sense bench's convergence run was not repeated after the trim trunks
+   were spaced; on the slice before it the residuals moved by at most
+   0.018 uA, against the 0.18 uA left under the limit now.
 
 Noise is an estimate
    ngspice's devices are silent in a transient and it has no periodic noise
