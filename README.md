@@ -47,7 +47,8 @@ Each figure below was printed by the `signoff run` that CI made on a clean clone
 corners, temperatures and mismatch samples of that run. The column "from" says whether the
 figure comes from the model, from a bench that simulated the extracted slice, or from
 schematics only. The run took 50 minutes on 8 cores (2995 s), 35.8 CPU minutes per core at
-best.
+best. A second CI run, on revision e405420 after changes to the logic bench's CPU log, the
+post script and the tests, printed the same verdicts and figures in 52 minutes (3110 s).
 
 | Figure | Limit | Result | Bench and conditions | From |
 |---|---|---|---|---|
