@@ -6,8 +6,8 @@ vsupply vdd 0 {vdd}
 * The amplifier holds the data lines at its clamp level, enabled with the
 * strobe off and code 0, as in a calibration read. The meters between it and
 * the column read the current that each line draws.
-xbias vbp vcg vdd 0 vicsa_bias
-xamp dl_amp dlb_amp vbp vcg vdd 0 vdd 0 0 0 0 0 out vdd 0 vicsa_sa
+xbias vbp vcg vct vdd 0 vicsa_bias
+xamp dl_amp dlb_amp vbp vcg vct vdd 0 vdd 0 0 0 0 0 out vdd 0 vicsa_sa
 vmdl dl_amp dl 0
 vmdlb dlb_amp dlb 0
 

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 * Meter the bias and the amplifier apart
 vbias vdd vdd_bias 0
 vamp vdd vdd_amp 0
-xbias vbp vcg vdd_bias 0 vicsa_bias
+xbias vbp vcg vct vdd_bias 0 vicsa_bias
 
 * Controls of a calibration read: enabled, strobe low, code 0
 vhigh high 0 {vdd}
@@ -24,7 +24,7 @@ rt0 t0 0 1k
 * Break the loop at the gate of XMCL. The source sits in series between the
 * net that drives the gate, brought out on DRIVE, and the gate, a
 * capacitance, so the injection keeps the loading and the operating point.
-xamp dl dlb vbp vcg sen sae cal t4 t3 t2 t1 t0 out vdd_amp 0 drive gate vicsa_sa_cut
+xamp dl dlb vbp vcg vct sen sae cal t4 t3 t2 t1 t0 out vdd_amp 0 drive gate vicsa_sa_cut
 vinject gate drive dc 0 ac 1
 
 * Load OUT as a kit buffer input would

@@ -40,9 +40,9 @@ rt0 t0 0 1k
 rwloff wl_off 0 200
 
 * Bias, slice, and the group's three idle mux legs on the data lines
-xbias vbp vcg vdd_amp 0 vicsa_bias
+xbias vbp vcg vct vdd_amp 0 vicsa_bias
 xslice wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ wl_off wl_off wl_off wl15 pre_n we d sel sel_n dl dlb vdd 0 vbp vcg sen sae cal
++ wl_off wl_off wl_off wl15 pre_n we d sel sel_n dl dlb vdd 0 vbp vcg vct sen sae cal
 + t4 t3 t2 t1 t0 out vdd_amp vicsa_slice
 xleg1 0 vdd vdd vdd dl dlb vdd 0 vicsa_muxleg
 xleg2 0 vdd vdd vdd dl dlb vdd 0 vicsa_muxleg

@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
 * Meter the bias and the amplifiers apart
 vbias vdd vdd_bias 0
 vmeter vdd vdd_amp 0
-xbias vbp vcg vdd_bias 0 vicsa_bias
+xbias vbp vcg vct vdd_bias 0 vicsa_bias
 
 * Enabled with the strobe low and code 0, so the loads conduct from the
 * first ramp. The enable is a source, so that a second run can pulse it.
@@ -23,10 +23,10 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 
 * Four amplifiers on the shared bias, each data line with 60 fF of column
-xamp0 dl0 dlb0 vbp vcg sen sae cal t4 t3 t2 t1 t0 out0 vdd_amp 0 vicsa_sa
-xamp1 dl1 dlb1 vbp vcg sen sae cal t4 t3 t2 t1 t0 out1 vdd_amp 0 vicsa_sa
-xamp2 dl2 dlb2 vbp vcg sen sae cal t4 t3 t2 t1 t0 out2 vdd_amp 0 vicsa_sa
-xamp3 dl3 dlb3 vbp vcg sen sae cal t4 t3 t2 t1 t0 out3 vdd_amp 0 vicsa_sa
+xamp0 dl0 dlb0 vbp vcg vct sen sae cal t4 t3 t2 t1 t0 out0 vdd_amp 0 vicsa_sa
+xamp1 dl1 dlb1 vbp vcg vct sen sae cal t4 t3 t2 t1 t0 out1 vdd_amp 0 vicsa_sa
+xamp2 dl2 dlb2 vbp vcg vct sen sae cal t4 t3 t2 t1 t0 out2 vdd_amp 0 vicsa_sa
+xamp3 dl3 dlb3 vbp vcg vct sen sae cal t4 t3 t2 t1 t0 out3 vdd_amp 0 vicsa_sa
 cdl0 dl0 0 60f
 cdlb0 dlb0 0 60f
 cdl1 dl1 0 60f

@@ -136,7 +136,7 @@ ra1 A1_SRC A1 2k
 ra0 A0_SRC A0 2k
 
 * Place the blocks
-xbias VBP VCG VDD VSS vicsa_bias
+xbias VBP VCG VCT VDD VSS vicsa_bias
 xtiming CLK CEN WEN CAL VBP PRE_N WLEN SEN SAE WRP RDEN VDD VSS vicsa_timing
 xrowdec A5 A4 A3 A2 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

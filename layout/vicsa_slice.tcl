@@ -31,6 +31,10 @@ set keeper_fingers 2
 set unit_w 1.0
 set unit_l 2.2
 
+# Size the trim cascodes and the dummy of the cascode's drain
+set cascode_w 16.0
+set cascode_fingers 8
+
 # Space the amplifier's metal 2 tracks and metal 3 trunks
 set track_pitch 0.5
 set trunk_pitch 0.8
@@ -719,8 +723,9 @@ proc draw_sa {} {
     global load_w load_l load_fingers clamp_w clamp_l clamp_fingers clamp_wells
     global enable_w enable_l enable_fingers diode_w diode_l diode_fingers
     global input_w input_l input_fingers keeper_w keeper_l keeper_fingers
-    global unit_w unit_l track_pitch trunk_pitch
+    global unit_w unit_l cascode_w cascode_fingers track_pitch trunk_pitch
     new_cell vicsa_sa
+    set cascode_wf [finger_width $cascode_w $cascode_fingers]
 
     # List the bands, bottom up. The comparator's nfets and pfets sit in
     # neighbouring bands, and the comparator, its buffers and the output
@@ -762,7 +767,11 @@ proc draw_sa {} {
         [piece pfet 2.0 0.15 VDD {OUT LQB VDD SEN SEN_N}] \
         [piece pfet 0.84 0.15 VDD {T0_N T0 VDD T1 T1_N|T2_N T2 VDD T3 T3_N|T4_N T4 VDD CAL CAL_N}] \
         [piece pfetlvt 2.0 0.35 VDD {XL T4 TRIM T4_N XR T4 TRIMD T4_N XL}] \
-        [piece pfetlvt 1.0 0.5 VDD {TRIMD VDD VSS VDD TRIMD VDD VSS VDD TRIMD VDD VSS T0 U0 T0_N TRIM T1_N U1 T1 VSS T2 U2 T2_N TRIM T3_N U3 T3 VSS CAL_N UH CAL TRIM}]]]
+        [piece pfetlvt 1.0 0.5 VDD {SD T0 U0 T0_N S T1_N U1 T1 SD T2 U2 T2_N S T3_N U3 T3 SD CAL_N UH CAL S}] \
+        [piece pfetlvt $cascode_wf 0.5 VDD [concat \
+            [lrange [device_items S TRIM VCT $cascode_fingers] 0 end-1] S|SD \
+            [lrange [device_items SD VSS VCT $cascode_fingers] 1 end-1] SD|VDD \
+            [lrange [device_items VDD TRIMD VDD $cascode_fingers] 1 end]]]]]
     set enable_wf [finger_width $enable_w $enable_fingers]
     set enable_left [device_items DL CSL SEN_N $enable_fingers]
     set enable_right [device_items DLB CSR SEN_N $enable_fingers]
@@ -808,7 +817,7 @@ proc draw_sa {} {
     array set stub_x [array get span]
 
     # Give a trunk to every port and every net in two channels
-    set ports {DL DLB VBP VCG SEN SAE CAL T4 T3 T2 T1 T0 OUT VDD VSS}
+    set ports {DL DLB VBP VCG VCT SEN SAE CAL T4 T3 T2 T1 T0 OUT VDD VSS}
     set top_nets {DL VSS DLB}
     set trunks {}
     foreach net [lsort [array names channels]] {
@@ -827,10 +836,10 @@ proc draw_sa {} {
             lappend groups [list $net]
         }
     }
-    # Keep an empty slot on each side of a trim unit's trunk. A switched-on
-    # unit's node rides on the trim node at SEN, and charge drawn through
-    # its coupling to an idle unit's node opposes the unit's current.
-    set units {U0 U1 U2 U3 UH}
+    # Keep an empty slot on each side of the trunks of the trim units' nodes
+    # and the cascode sources. They are held only by the cascodes, so charge
+    # coupled from a neighbour that swings at SEN would add to the trim.
+    set units {U0 U1 U2 U3 UH S SD}
     set guard 1
     array set taken {}
     foreach group $groups {
@@ -1161,7 +1170,7 @@ proc draw_slice {} {
         export_at vicsa_column $name $x_column $y_column $index
         incr index
     }
-    foreach name {VBP VCG SEN SAE CAL T4 T3 T2 T1 T0 OUT} {
+    foreach name {VBP VCG VCT SEN SAE CAL T4 T3 T2 T1 T0 OUT} {
         export_at vicsa_sa $name 0 0 $index
         incr index
     }

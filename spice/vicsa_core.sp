@@ -31,21 +31,21 @@ xcolumns A1_L A0_L CAL_L RDEN WRP SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_
 + WE0 WE1 WE2 WE3 VDD_DECODE VSS vicsa_coldec
 
 * Amplifier bias
-xbias VBP VCG VDD_BIAS VSS vicsa_bias
+xbias VBP VCG VCT VDD_BIAS VSS vicsa_bias
 
 * Groups, bit k in columns 4k to 4k+3
 xgroup0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N WE0 WE1 WE2 WE3 D0_L SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+ VBP VCG SEN SAE CAL_L T0_4 T0_3 T0_2 T0_1 T0_0 Q0 VDD_ARRAY VDD_AMP VSS vicsa_group
++ VBP VCG VCT SEN SAE CAL_L T0_4 T0_3 T0_2 T0_1 T0_0 Q0 VDD_ARRAY VDD_AMP VSS vicsa_group
 xgroup1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N WE0 WE1 WE2 WE3 D1_L SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+ VBP VCG SEN SAE CAL_L T1_4 T1_3 T1_2 T1_1 T1_0 Q1 VDD_ARRAY VDD_AMP VSS vicsa_group
++ VBP VCG VCT SEN SAE CAL_L T1_4 T1_3 T1_2 T1_1 T1_0 Q1 VDD_ARRAY VDD_AMP VSS vicsa_group
 xgroup2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N WE0 WE1 WE2 WE3 D2_L SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+ VBP VCG SEN SAE CAL_L T2_4 T2_3 T2_2 T2_1 T2_0 Q2 VDD_ARRAY VDD_AMP VSS vicsa_group
++ VBP VCG VCT SEN SAE CAL_L T2_4 T2_3 T2_2 T2_1 T2_0 Q2 VDD_ARRAY VDD_AMP VSS vicsa_group
 xgroup3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N WE0 WE1 WE2 WE3 D3_L SEL0 SEL1 SEL2 SEL3 SEL0_N SEL1_N SEL2_N SEL3_N
-+ VBP VCG SEN SAE CAL_L T3_4 T3_3 T3_2 T3_1 T3_0 Q3 VDD_ARRAY VDD_AMP VSS vicsa_group
++ VBP VCG VCT SEN SAE CAL_L T3_4 T3_3 T3_2 T3_1 T3_0 Q3 VDD_ARRAY VDD_AMP VSS vicsa_group
 
 * Estimate the control wires that cross all 16 columns: about 70 um of
 * metal 2 at 0.2 fF/um for each, and the latched data running up each group.
@@ -55,6 +55,7 @@ csen SEN VSS 14f
 csae SAE VSS 14f
 ccal CAL_L VSS 14f
 cvbp VBP VSS 14f
+cvct VCT VSS 14f
 cd0 D0_L VSS 4f
 cd1 D1_L VSS 4f
 cd2 D2_L VSS 4f

@@ -27,15 +27,23 @@ xbias VBP VBN VBPT VDD VSS vicsa_tbias
 xstarve1 START STARVE1 VBN VDD VSS vicsa_sdlyn
 xstarve2 STARVE1 STARVE2 VBPT VDD VSS vicsa_sdlyp
 xstarve3 STARVE2 STARVE3 VBN VDD VSS vicsa_sdlyn
-xstarve4 STARVE3 STROBE VBPT VDD VSS vicsa_sdlyp
+xstarve4 STARVE3 STROBE_SLOW VBPT VDD VSS vicsa_sdlyp
+
+* Square the strobe's edge
+* The last starved stage rises slowly, over about 2 ns at ff, 85 C and
+* 1.95 V. Fed directly, the strobe gate, whose threshold sits high, switched
+* well after the first tap, so the strobe window shrank by up to a third in
+* some mismatch samples.
+xsquare1 STROBE_SLOW STROBE_N VDD VSS vicsa_inv
+xsquare2 STROBE_N STROBE VDD VSS vicsa_inv
 
 * Close the windows after the strobe
 * Every window closes from a tap behind STROBE on the same chain, so a later
 * strobe can never fall outside the word line, SEN or the precharge window.
-* The word line, SEN and the column stay on for five to seven taps after the
-* strobe, since the comparator must see its inputs until it resolves. The
-* drawn slice takes 0.95 ns from the strobe to OUT at tt and 1.8 V, and
-* 2.2 ns at ss, 0 C and 1.3 V.
+* The word line stays on for five taps after the strobe. SEN and the column
+* stay on for nine, as long as the strobe, because the comparator must see
+* its inputs until it resolves: the drawn slice takes 0.95 ns from the strobe
+* to OUT at tt and 1.8 V and 2.2 ns at ss, 0 C and 1.3 V.
 xdly1 STROBE TAP1 VDD VSS vicsa_dly
 xdly2 TAP1 TAP2 VDD VSS vicsa_dly
 xdly3 TAP2 TAP3 VDD VSS vicsa_dly
@@ -55,12 +63,12 @@ xpre_d PRE PRE_N VDD VSS vicsa_wldrv
 * Enable the amplifiers in every active cycle
 * Writes run the amplifiers too, with their columns deselected, so every cycle
 * draws the same current from VBP.
-xsen START TAP7 SEN_N VDD VSS vicsa_nand2
+xsen START TAP9 SEN_N VDD VSS vicsa_nand2
 xsen_d SEN_N SEN VDD VSS vicsa_wldrv
 
 * Select the column in reads and calibration
 * RDEN only reaches four select gates, so a plain inverter drives it.
-xrden START READ TAP7 RDEN_N VDD VSS vicsa_nand3
+xrden START READ TAP9 RDEN_N VDD VSS vicsa_nand3
 xrden_d RDEN_N RDEN VDD VSS vicsa_inv
 
 * Enable word lines and writes

@@ -31,8 +31,16 @@ T {pulls VBP down while ST is high} 40 540 0 0 0.15 0.15 {}
 T {weak pull-up of ST, about 0.1 uA} 340 540 0 0 0.15 0.15 {}
 T {releases ST once VBN carries current} 640 540 0 0 0.15 0.15 {}
 T {raises ST with a fast supply ramp} 940 540 0 0 0.15 0.15 {}
+T {Trim cascode bias} -400 780 0 0 0.3 0.3 {}
+T {sets S, the trim units' summing node, 0.2 to
+0.4 V under the supply, a current of the reference
+through the same resistor type as R1} 40 940 0 0 0.15 0.15 {}
+T {cascode replica, as MCT, with its
+body on the supply as MCT's} 340 940 0 0 0.15 0.15 {}
+T {replica current, as MN1's} 640 940 0 0 0.15 0.15 {}
 C {devices/opin.sym} -400 -840 0 0 {name=p1 lab=VBP}
 C {devices/opin.sym} -400 -810 0 0 {name=p2 lab=VCG}
+C {devices/opin.sym} -400 -720 0 0 {name=p5 lab=VCT}
 C {devices/iopin.sym} -400 -780 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 -750 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1
@@ -219,3 +227,47 @@ C {devices/lab_pin.sym} 620 500 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l46 sig_type=std_logic lab=ST}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MTD
+W=16
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l50 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l51 sig_type=std_logic lab=VCT}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l52 sig_type=std_logic lab=VCT}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=MNT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l54 sig_type=std_logic lab=VCT}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l55 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=RT
+L=180
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 930 0 1 {name=l63 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l64 sig_type=std_logic lab=VSS}

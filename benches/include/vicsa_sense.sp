@@ -36,7 +36,7 @@ cwl15 wl15 0 15f
 rwloff wl_off 0 500
 
 * Bias
-xbias vbp vcg vdd_amp 0 vicsa_bias
+xbias vbp vcg vct vdd_amp 0 vicsa_bias
 
 * Injection: a long nfet mirror on each data line draws current as a cell
 * does, set by the bench's current into its diode, with a meter in series
@@ -51,7 +51,7 @@ xsink drain reference 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 * The slice, its group's idle legs, and Q loaded by a kit cell input as the
 * logic's input buffer loads it in the core
 xslice0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15
-+ pre_n we0 data_l sel0 sel0_n dl0 dlb0 vdd_amp 0 vbp vcg sen sae amp_cal_l
++ pre_n we0 data_l sel0 sel0_n dl0 dlb0 vdd_amp 0 vbp vcg vct sen sae amp_cal_l
 + t0_4 t0_3 t0_2 t0_1 t0_0 q0 vdd_amp vicsa_slice
 xleg0_1 sel1 sel1_n vdd_amp vdd_amp dl0 dlb0 vdd_amp 0 vicsa_muxleg
 xleg0_2 sel2 sel2_n vdd_amp vdd_amp dl0 dlb0 vdd_amp 0 vicsa_muxleg
