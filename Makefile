@@ -9,11 +9,12 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
 COSIM := build/cosim/vicsa_cal_cosim.so
-VECTORS := $(foreach bench,macro access standby recal reset_write reset_read,build/bench/$(bench)_vectors.txt)
+OFFSET_COSIM := build/cosim/vicsa_offset_cosim.so
+VECTORS := $(foreach bench,macro access standby recal reset_write reset_read offset,build/bench/$(bench)_vectors.txt)
 
 .PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate reset-in-write staircase sweep flow clean
 
-all: netlists build/vicsa_sa_cut.spice cosim vectors layout
+all: netlists build/vicsa_sa_cut.spice cosim vectors layout build/bench/vicsa_core_wl_off.sp
 
 netlists: $(NETLISTS)
 
@@ -32,16 +33,31 @@ build/%.spice: xschem/%.sch
 build/vicsa_sa_cut.spice: build/vicsa_sa.spice tools/cut_clamp.py
 	$(PYTHON) tools/cut_clamp.py $< $@
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(OFFSET_COSIM)
 
 # Build the logic for d_cosim. vlnggen names its library after the first .v
 # file, and there is none, so the library comes out as .so and is renamed.
 $(COSIM): rtl/vicsa_cal.sv benches/cosim/vicsa_cal_cosim.sv
-	rm -rf build/cosim
-	mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen ../../rtl/vicsa_cal.sv ../../benches/cosim/vicsa_cal_cosim.sv > vlnggen.log 2>&1
-	@test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
-	mv build/cosim/.so $@
+	rm -rf build/cosim/cal
+	mkdir -p build/cosim/cal
+	cd build/cosim/cal && ngspice -b vlnggen ../../../rtl/vicsa_cal.sv ../../../benches/cosim/vicsa_cal_cosim.sv > vlnggen.log 2>&1
+	@test -f build/cosim/cal/.so || { tail -20 build/cosim/cal/vlnggen.log; exit 1; }
+	mv build/cosim/cal/.so $@
+
+# Build the logic with the offset bench's search instrument the same way.
+# ngspice cannot load two Verilator models in one run, so the two share one.
+$(OFFSET_COSIM): rtl/vicsa_cal.sv benches/cosim/vicsa_trip_search.sv benches/cosim/vicsa_offset_cosim.sv
+	rm -rf build/cosim/offset
+	mkdir -p build/cosim/offset
+	cd build/cosim/offset && ngspice -b vlnggen ../../../rtl/vicsa_cal.sv ../../../benches/cosim/vicsa_trip_search.sv \
+	  ../../../benches/cosim/vicsa_offset_cosim.sv > vlnggen.log 2>&1
+	@test -f build/cosim/offset/.so || { tail -20 build/cosim/offset/vlnggen.log; exit 1; }
+	mv build/cosim/offset/.so $@
+
+# Copy the core with its word lines held low for the offset bench
+build/bench/vicsa_core_wl_off.sp: spice/vicsa_core.sp tools/core_wl_off.py
+	@mkdir -p build/bench
+	$(PYTHON) tools/core_wl_off.py $< $@
 
 vectors: $(VECTORS)
 
@@ -188,6 +204,8 @@ check-logic:
 	@mkdir -p build/tests
 	iverilog -g2012 -Wall -o build/tests/cal_search.vvp rtl/vicsa_cal.sv tests/logic/tb_cal_search.sv
 	vvp -n build/tests/cal_search.vvp
+	iverilog -g2012 -Wall -o build/tests/trip_search.vvp benches/cosim/vicsa_trip_search.sv tests/logic/tb_trip_search.sv
+	vvp -n build/tests/trip_search.vvp
 
 check-python:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -144,3 +144,64 @@ def reset_table(accesses, before=(0b00010, 0b10000, 0b01111, 0b11011), after=(0b
         enable[(time >= moment) & (time < moment + 0.2e-9)] = volts
     table["v(xcore.we0)"] = enable
     return table
+
+
+def search_levels(trip, bits=9, step=31.25e-9):
+    """The levels that the offset bench's instrument visits for an amplifier
+    that decides 1 below trip amperes: one for each decision, then the level
+    that they leave."""
+    code = 1 << (bits - 1)
+    levels = []
+    for bit in range(bits - 1, -1, -1):
+        level = (code - (1 << (bits - 1))) * step
+        levels.append(level)
+        if not level < trip:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    levels.append((code - (1 << (bits - 1))) * step)
+    return levels
+
+
+def offset_table(trips, supply=1.3, codes=(0b00010, 0b10000, 0b01111, 0b11011), gain=1.0, ready=True):
+    """A table as the offset bench writes it.
+
+    Amplifier k decides 1 where the current drawn from DL lies below
+    trips[k]. Each level of its search is drawn from the falling edge before
+    its read, times gain as the meters see it, from DL where positive and
+    from DLB where negative, and Q follows 5 ns after the rising edge. T
+    holds codes and CAL is low from READY on, which rises at the falling edge
+    before the first read unless ready is False.
+    """
+    first, last = pattern.offset_window()
+    time = np.arange(0.0, pattern.offset_stop_ns() * 1e-9 + 1e-9, STEP)
+    table = {"time": time, "v(vdd_array)": np.full_like(time, supply)}
+    clock = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    for index in range(last + 1):
+        edge = pattern.edge_ns(index) * 1e-9
+        clock[(time >= edge) & (time < edge + pattern.PERIOD_NS * 0.5e-9)] = supply
+        rise = edge + STROBE_DELAY
+        strobe[(time >= rise) & (time < rise + STROBE_WIDTH)] = supply
+    table["v(clk)"] = clock
+    table[post.STROBE] = strobe
+
+    ready_at = (pattern.edge_ns(first - 1) + pattern.PERIOD_NS / 2) * 1e-9 + 0.3e-9
+    table["v(ready)"] = np.where(time >= ready_at, supply, 0.0) if ready else np.zeros_like(time)
+    table["v(cal)"] = supply - table["v(ready)"]
+    for k, code in enumerate(codes):
+        for position, name in enumerate(post.TRIM_BITS[k]):
+            bit = (code >> (4 - position)) & 1
+            table[name] = np.where(time >= ready_at, supply * bit, 0.0)
+
+    for k, trip in enumerate(trips):
+        drawn = np.zeros_like(time)
+        output = np.zeros_like(time)
+        for index, level in zip(range(first, last + 1), search_levels(trip)):
+            edge = pattern.edge_ns(index) * 1e-9
+            drawn[time >= edge - pattern.PERIOD_NS * 0.5e-9] = level * gain
+            output[time >= edge + 5e-9] = supply * (level < trip)
+        table[f"i(v.xlogic.xinject_dl{k}.vmeter)"] = np.maximum(drawn, 0.0)
+        table[f"i(v.xlogic.xinject_dlb{k}.vmeter)"] = np.maximum(-drawn, 0.0)
+        table[f"v(q{k})"] = output
+    return table

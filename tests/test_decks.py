@@ -81,6 +81,23 @@ class CoreDeckTest(unittest.TestCase):
             self.assertIn("wrdata reset.txt", deck)
 
 
+    def test_offset_deck(self):
+        print("the offset deck runs the core with its word lines low and stops where its search says")
+        deck = read("benches/offset.sp")
+        ramps = re.findall(r"pwl\(0 0 ([0-9.]+)n \{vdd\}\)", deck)
+        self.assertEqual([float(ramp) for ramp in ramps], [pattern.RAMP_NS] * 6)
+        stops = re.findall(r"^tran \$&ceiling ([0-9.]+)n 0 \$&ceiling$", deck, re.M)
+        self.assertEqual([float(stop) for stop in stops], [pattern.offset_stop_ns()])
+        self.assertIn("$ROOT/build/bench/offset_vectors.txt", deck)
+        self.assertIn("$ROOT/build/bench/vicsa_core_wl_off.sp", deck)
+        core = re.search(r"^xcore (.*?)(?=^[^+])", deck, re.M | re.S).group(1).replace("\n+", " ").split()
+        self.assertEqual(core[:6], ["vdd_bias", "vdd_amp", "vdd_array", "vdd_decode", "vdd_clock", "0"])
+        self.assertEqual(core[-1], "vicsa_core_wl_off")
+        logic = re.search(r"^xlogic (.*?)(?=^[^+])", deck, re.M | re.S).group(1).replace("\n+", " ").split()
+        lines = [f"xcore.xgroup{k}.{side}" for k in (3, 2, 1, 0) for side in ("dl", "dlb")]
+        self.assertEqual(logic[-9:], lines + ["vicsa_offset_logic"])
+
+
 class DeckRulesTest(unittest.TestCase):
 
     def test_kit_from_pdk_root(self):
@@ -134,7 +151,7 @@ class NumericsTest(unittest.TestCase):
 
     def test_core_decks_scale_their_ceiling(self):
         print("every transient of the core decks takes its ceiling from step_scale")
-        for bench in CORE_BENCHES + ["recal", "write"]:
+        for bench in CORE_BENCHES + ["recal", "write", "offset"]:
             deck = read(f"benches/{bench}.sp")
             lines = TRAN.findall(deck)
             self.assertTrue(lines, bench)

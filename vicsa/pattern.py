@@ -42,8 +42,14 @@ RESET_HOLD_CYCLES = 3
 # Standby current is averaged over this window after the clock stops
 STANDBY_WINDOW_NS = (50.0, 150.0)
 
+# The offset bench searches each amplifier's trip point in reads of column 0
+# after READY, one read a cycle. The search takes SEARCH_READS decisions, and
+# one more read at the level that they leave.
+SEARCH_READS = 9
+
 # Inputs that the vector file drives, in its column order
 SIGNALS = ["CLK", "RST_N", "REQ", "CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
+OFFSET_SIGNALS = SIGNALS + ["SEARCH"]
 
 
 @dataclass(frozen=True)
@@ -270,13 +276,53 @@ def vector_lines(accesses):
         put(edge_ns(index - 1) + SETTLE_NS, **levels(access))
     put(edge_ns(closing - 1) + SETTLE_NS, **levels(Access("idle")))
 
-    lines = ["* " + " ".join(SIGNALS)]
+    return event_lines(events, SIGNALS)
+
+
+def event_lines(events, signals):
+    """Rows of a d_source file from changes keyed by time in ns."""
+    lines = ["* " + " ".join(signals)]
     state = {}
     for time_ns in sorted(events):
         state.update(events[time_ns])
-        states = " ".join(f"{state[name]}s" for name in SIGNALS)
+        states = " ".join(f"{state[name]}s" for name in signals)
         lines.append(f"{time_ns * 1e-9:.6e} {states}")
     return lines
+
+
+def offset_window():
+    """First and last rising edge of the offset bench's search reads, which
+    start with the first access after calibration."""
+    first = RESET_EDGES + CAL_EDGES
+    return first, first + SEARCH_READS
+
+
+def offset_stop_ns():
+    """Simulated time of the offset bench: the last read's falling edge and
+    a little more, for Q to be read there."""
+    return edge_ns(offset_window()[1]) + PERIOD_NS / 2 + STOP_AFTER_EDGE_NS
+
+
+def offset_vector_lines():
+    """Rows of the offset bench's d_source file. The reads address row 0 and
+    column 0. SEARCH is high at the falling edges at which the search
+    instrument takes a decision, and falls after the last read, which
+    returns the instrument to zero current."""
+    first, last = offset_window()
+    events = {}
+
+    def put(time_ns, **change):
+        events.setdefault(round(time_ns, 6), {}).update(change)
+
+    put(0.0, CLK=0, RST_N=0, SEARCH=0, **levels(Access("idle")))
+    for index in range(last + 1):
+        put(edge_ns(index), CLK=1)
+        put(edge_ns(index) + PERIOD_NS / 2, CLK=0)
+    put(reset_release_ns(), RST_N=1)
+    put(edge_ns(first - 1) + SETTLE_NS, **levels(Access("read", 0, 0)))
+    put(edge_ns(first) + SETTLE_NS, SEARCH=1)
+    put(edge_ns(last) + SETTLE_NS, SEARCH=0, **levels(Access("idle")))
+    return event_lines(events, OFFSET_SIGNALS)
 
 
 def expected_reads(accesses):
@@ -286,11 +332,16 @@ def expected_reads(accesses):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sequence", choices=sorted(SEQUENCES))
+    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["offset"])
     parser.add_argument("output")
     arguments = parser.parse_args()
-    accesses = SEQUENCES[arguments.sequence]()
     os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
+    if arguments.sequence == "offset":
+        with open(arguments.output, "w") as handle:
+            handle.write("\n".join(offset_vector_lines()) + "\n")
+        print(f"{arguments.output}: one trip search, stop at {offset_stop_ns():.0f} ns")
+        return
+    accesses = SEQUENCES[arguments.sequence]()
     with open(arguments.output, "w") as handle:
         handle.write("\n".join(vector_lines(accesses)) + "\n")
     print(f"{arguments.output}: {len(accesses)} accesses, stop at {bench_stop_ns(arguments.sequence):.0f} ns")

@@ -28,18 +28,34 @@ xd0 s_d0 0 0 vdd_bench vdd_bench d0 sky130_fd_sc_hd__buf_2
 * buffers.
 .subckt vicsa_logic d_clk d_rst_n d_req q3 q2 q1 q0 cal t0_4 t0_3 t0_2 t0_1 t0_0
 + t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 ready vdd_bench
-xq3 q3 0 0 vdd_bench vdd_bench b_q3 sky130_fd_sc_hd__buf_1
-xq2 q2 0 0 vdd_bench vdd_bench b_q2 sky130_fd_sc_hd__buf_1
-xq1 q1 0 0 vdd_bench vdd_bench b_q1 sky130_fd_sc_hd__buf_1
-xq0 q0 0 0 vdd_bench vdd_bench b_q0 sky130_fd_sc_hd__buf_1
-asense [b_q3 b_q2 b_q1 b_q0] [d_q3 d_q2 d_q1 d_q0] to_digital
-.model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+xinputs q3 q2 q1 q0 d_q3 d_q2 d_q1 d_q0 vdd_bench vicsa_logic_inputs
 
 acal [d_clk d_rst_n d_req d_q3 d_q2 d_q1 d_q0]
 + [o_cal o_t3_4 o_t3_3 o_t3_2 o_t3_1 o_t3_0 o_t2_4 o_t2_3 o_t2_2 o_t2_1 o_t2_0
 + o_t1_4 o_t1_3 o_t1_2 o_t1_1 o_t1_0 o_t0_4 o_t0_3 o_t0_2 o_t0_1 o_t0_0 o_ready] calibration
 .model calibration d_cosim(simulation="$ROOT/build/cosim/vicsa_cal_cosim.so")
 
+xoutputs o_cal o_t3_4 o_t3_3 o_t3_2 o_t3_1 o_t3_0 o_t2_4 o_t2_3 o_t2_2 o_t2_1 o_t2_0
++ o_t1_4 o_t1_3 o_t1_2 o_t1_1 o_t1_0 o_t0_4 o_t0_3 o_t0_2 o_t0_1 o_t0_0 o_ready
++ cal t3_4 t3_3 t3_2 t3_1 t3_0 t2_4 t2_3 t2_2 t2_1 t2_0
++ t1_4 t1_3 t1_2 t1_1 t1_0 t0_4 t0_3 t0_2 t0_1 t0_0 ready vdd_bench vicsa_logic_outputs
+.ends vicsa_logic
+
+* Take Q into the logic through kit buffer inputs
+.subckt vicsa_logic_inputs q3 q2 q1 q0 d_q3 d_q2 d_q1 d_q0 vdd_bench
+xq3 q3 0 0 vdd_bench vdd_bench b_q3 sky130_fd_sc_hd__buf_1
+xq2 q2 0 0 vdd_bench vdd_bench b_q2 sky130_fd_sc_hd__buf_1
+xq1 q1 0 0 vdd_bench vdd_bench b_q1 sky130_fd_sc_hd__buf_1
+xq0 q0 0 0 vdd_bench vdd_bench b_q0 sky130_fd_sc_hd__buf_1
+asense [b_q3 b_q2 b_q1 b_q0] [d_q3 d_q2 d_q1 d_q0] to_digital
+.model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.ends vicsa_logic_inputs
+
+* Drive the logic's outputs through kit buffers
+.subckt vicsa_logic_outputs o_cal o_t3_4 o_t3_3 o_t3_2 o_t3_1 o_t3_0 o_t2_4 o_t2_3 o_t2_2 o_t2_1 o_t2_0
++ o_t1_4 o_t1_3 o_t1_2 o_t1_1 o_t1_0 o_t0_4 o_t0_3 o_t0_2 o_t0_1 o_t0_0 o_ready
++ cal t3_4 t3_3 t3_2 t3_1 t3_0 t2_4 t2_3 t2_2 t2_1 t2_0
++ t1_4 t1_3 t1_2 t1_1 t1_0 t0_4 t0_3 t0_2 t0_1 t0_0 ready vdd_bench
 abridge [o_cal o_t3_4 o_t3_3 o_t3_2 o_t3_1 o_t3_0 o_t2_4 o_t2_3 o_t2_2 o_t2_1 o_t2_0
 + o_t1_4 o_t1_3 o_t1_2 o_t1_1 o_t1_0 o_t0_4 o_t0_3 o_t0_2 o_t0_1 o_t0_0 o_ready]
 + [s_cal s_t3_4 s_t3_3 s_t3_2 s_t3_1 s_t3_0 s_t2_4 s_t2_3 s_t2_2 s_t2_1 s_t2_0
@@ -69,4 +85,4 @@ xt0_1 s_t0_1 0 0 vdd_bench vdd_bench t0_1 sky130_fd_sc_hd__buf_1
 xt0_0 s_t0_0 0 0 vdd_bench vdd_bench t0_0 sky130_fd_sc_hd__buf_1
 xready s_ready 0 0 vdd_bench vdd_bench ready sky130_fd_sc_hd__buf_1
 cready ready 0 5f
-.ends vicsa_logic
+.ends vicsa_logic_outputs
