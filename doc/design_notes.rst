@@ -86,15 +86,18 @@ Trim switches leaking into the X nodes
    off switch leaked into the trim side: a DC sweep at fs, 85 C and 1.3 V read
    0.36 uA with every unit off, and in ``sense`` at ff_hot the sign bit and
    the half unit together moved the trip point by 3.9 uA. A
-   dump switch now takes an idle unit's current to ground, which leaves its
-   node below TRIM; a DC sweep at fs_hot reads 0.000 uA for code 0 of either
-   sign.
+   dump switch takes an idle unit's current away, and a DC sweep at fs_hot
+   then read 0.000 uA for code 0 of either sign. The dump now ends on SD,
+   which a cascode holds near the units' summing node (see Residual over
+   the limit in reads after calibration), so the off switch has almost no
+   voltage across it.
 
 Sign bit moving the trip through capacitance
    The trim node rides on one X node, and that side settled later at SEN: a
    transient at fs_hot and 1.3 V read -0.48 mV at code 00000 and +0.49 mV at
    10000 with no unit on. A dummy path with the same switches hangs on the
-   other X node, which brought both to 0.000 mV.
+   other X node, which brought both to 0.000 mV. The dummy path also copies
+   the drain of the trim cascode.
 
 LSB larger than planned
    Narrow pfets carry more current per width, so units of 1.2 and 1.45 um by
@@ -139,10 +142,10 @@ Comparator too slow on the drawn slice
    Extracted, the comparator's outputs carried 13 to 20 fF of wiring, and at
    tt and 1.8 V it had not resolved when SEN and the strobe closed, so Q kept
    its old value and the search ran away. The input pair is now 16 um by
-   0.5 um, the word line closes five taps after the strobe, SEN and the column
-   select seven, the strobe nine, and precharge eleven. The timing bench
-   reads the last window closing 9.48 ns after the edge at ss, 0 C and 1.3 V,
-   within CLK high.
+   0.5 um, the word line closes five taps after the strobe, SEN, the column
+   select and the strobe nine, and precharge eleven (see Strobe window cut
+   short by a slow strobe edge). The timing bench reads the last window
+   closing 8.78 ns after the edge at ss, 0 C and 1.3 V, within CLK high.
 
 Residual offset over the limit at fs_hot
    In the CI run of revision 13da1df, with the drawn slice, one of 80
@@ -158,10 +161,12 @@ Residual offset over the limit at fs_hot
    at tt, 0.032 to 0.30 uA at ss_cold, 0.026 to 0.82 uA at ff_hot, 0.025 to
    0.47 uA at sf_cold and 0.14 to 0.80 uA at fs_hot (sample 9 at 0.70 uA).
    The CI run of revision 80f53b0 read the same figures, and the row is
-   met. The same ``signoff sim`` command also read ff at 85 C and 1.3 V,
-   which is no corner of the specification, at up to 1.35 uA.
+   met. The same ``signoff sim`` command also read ff at 85 C and 1.3 V at
+   up to 1.35 uA. That point lies inside the specification's supply and
+   temperature ranges, so the row binds there, and its cause is the one
+   found in Residual over the limit in reads after calibration.
 
-Least bit lost where bit 1 is clear (open)
+Least bit lost where bit 1 is clear
    The read-error model's amplifier deck measured the half unit's trip shift
    at 0.99 LSB at tt, 1.32 at fs_hot and 0.62 at ss_cold on the schematic,
    although a DC run of the bias and the units reads its current at 0.46 to
@@ -189,9 +194,63 @@ Least bit lost where bit 1 is clear (open)
    moves the trip by 0.23 to 0.29 uA at tt and 0.08 to 0.58 uA at fs_hot
    where bit 1 is clear, and by 0.34 to 0.46 uA where it is set. The steps
    are still short of an LSB, because the rest of each unit node's
-   capacitance, about 4.5 fF of wiring and the junctions, still rides on the
-   trim node. A cascode that holds the unit nodes still at SEN, or injection
-   at a node that does not move at SEN, is the next step.
+   capacitance, about 4.5 fF of wiring and the junctions, still rode on the
+   trim node. The trim cascode of the next entry holds the unit nodes still
+   at SEN.
+
+Residual over the limit in reads after calibration
+   The sense bench starts each read from the operating point, with one
+   amplifier on the bias. The offset bench was written to read the residual
+   as the core does: the core with its own timing, its four amplifiers on the
+   shared bias and every word line held low, the logic calibrating after
+   reset, and then a search of each amplifier's trip in reads of column 0,
+   one decision a cycle, with a current drawn from DL or DLB. In its first
+   run, on the nominal core at ff, 85 C and 1.3 V, the trip lay at
+   -0.72 uA at code 0 and the search kept code 00001, which with the half
+   unit should have put the residual near zero, but the reads after READY
+   tripped at -1.42 uA.
+
+   A run of the same deck that saved group 0's nodes showed the cause. Each
+   switched-on unit's node sat on the trim node through its switch, and at
+   SEN the X node and the trim node rise from about 0.43 to 0.69 V in the
+   2.6 ns before the strobe. A unit's own current cannot charge its node
+   that fast, so the switch drew the charge back from the X node on the
+   trim's side. At the strobe, with no current drawn, code 01000 moved the
+   X nodes 8.8 mV apart, 00100 3.2 mV, 00010 0.2 mV and 00001 -1.1 mV, so
+   every switched-on node took about as much whatever its weight, and the
+   least bits acted against their sign. The half unit joins the trim node
+   only once CAL falls, so it was absent from every calibration read and
+   moved the X nodes by a further -2.3 mV in every read after READY, where
+   about +0.5 mV was meant. That is the difference between a calibration
+   read and a read after READY.
+
+   The switched-on units now meet at a node S that feeds the trim node
+   through a cascode (MCT, 16 um by 0.5 um), and the idle units are steered
+   to a node SD that a second cascode (MCD) takes to ground. Both gates sit
+   on VCT, which the bias makes as the clamp gate is made: a current of the
+   reference through a resistor of the same type, then a copy of MCT. S
+   then moves by about 30 mV at SEN while the trim node rides 0.26 V on the
+   X node, and a unit that switches on moves by 0.1 to 0.14 V, from SD to
+   S. The dummy path on the other X node now copies the cascode's drain in
+   place of the five unit switches. A DC operating point of the bias with
+   one cascode put S 0.09 to 0.51 V under the supply for 0.2 to 11 uA at
+   the five corners, at tt and 1.3 V, and at fs and 0 C and sf and 85 C at
+   1.3 V. In the offset bench's reads at fs, 85 C and 1.3 V, where the X
+   nodes sit highest, S stayed 0.11 V above the trim node at the strobe.
+   The slice's DRC and LVS pass with the new devices.
+
+   Two other versions of VCT were simulated and dropped. Two stacked pfet
+   diodes follow the pfet's corner: at sf and 0 C they left VCT at 0.07 V
+   and S 0.02 V above the trim node, so the cascode did nothing there. A
+   0.8 pF capacitor on VCT, charged through the resistor, left VCT 0.31 V
+   under its settled level 60 ns after the supply at ff, 85 C. Without it
+   the cascodes' own gates hold VCT's kick at SEN to 3 to 15 mV.
+
+   On the nominal core at 1.3 V, a diagnostic copy of the offset deck that
+   also searches the trip at code 0 with reset held read -0.99 uA at code
+   0, code 00001 and a residual of +0.18 uA at ff, 85 C, and -1.54 uA,
+   code 00010 and -0.18 uA at fs_hot, -0.62 uA, code 00000 and -0.35 uA at
+   tt, and -0.59 uA, code 00000 and -0.26 uA at sf_cold.
 
 Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
@@ -405,6 +464,30 @@ Windows from one timebase
    outside the others. ``timing`` prints their order and spacing and the row
    window_order holds at every corner at 1.3 and 1.95 V.
 
+Strobe window cut short by a slow strobe edge
+   With the trim cascode, ``signoff sim sense`` over 16 samples read a
+   residual of 106 uA in sample 5 at ff, 85 C and 1.95 V, and 16 uA in the
+   same sample at sf and 0 C: the amplifier decided 0 at every current
+   short of -87 uA. The characterised edges put that sample's strobe window
+   at 0.62 ns and SEN's close 0.45 ns after the strobe, against 0.8 to
+   1.3 ns in the other samples, and a read of -20 uA with the strobe held
+   two taps longer decided 1, as it should. The last starved stage rises over 2.4 ns (20 to 80%)
+   at that corner, and the strobe gate, whose threshold sits above the first
+   tap's, switched 0.29 ns after the tap chain had started, so the window
+   depended on the ramp and on the gates' mismatch. Two inverters now square
+   the strobe before it reaches both. Over 16 samples the window then spread
+   only from 0.83 to 0.87 ns at ff, 85 C and 1.95 V and from 2.06 to
+   2.20 ns at sf, 0 C and 1.3 V, and the last window at ss, 0 C and 1.3 V
+   closes 0.7 ns sooner. SEN and the column select now close with the strobe
+   at the ninth tap, two later than before, so that the comparator sees its
+   inputs until it is reset.
+
+   Sample 12 of the same runs still reads an offset before trim of 23 uA
+   and an LSB of 1.6 uA at sf, 0 C, where its calibrated residual is
+   0.22 uA: its trip in bitline current moves four times as far for each
+   trim step as in the other samples. The cause has not been traced. The
+   residual row holds there, and the offset before trim is reported only.
+
 Column select closing late with the real mux load (open)
    ``timing`` loads SEL_N with eight small pfets, a tenth of the gate area of
    the mux legs' pfets in the core. A deck with the real loads read SEL_N
@@ -412,6 +495,8 @@ Column select closing late with the real mux load (open)
    50 ps before PRE_N returns, so the column stays selected to the end of the
    cycle there. The amplifiers are off by then, so it costs no read, and
    window_order does not see SEL_N. A second SEL_N driver would clear it.
+   The select now closes two taps later, with SEN, and that deck was not
+   run again.
 
 Timing bias slow after a fast supply ramp
    The starved stages' bias takes over 150 ns to settle after a 20 ns supply

@@ -319,3 +319,9 @@ A run named here is one that CI makes unless the row says otherwise.
        step.
      - ``make staircase`` (recorded in the design notes); the model's
        ``half_unit_ua``; row residual_offset.
+   * - T1
+     - At ff, 85 C, 1.3 V reads after READY tripped at -1.42 uA: at SEN
+       switched-on trim nodes, the half unit's too, drew charge from X.
+     - serious
+     - Units summed through a cascode, idle ones to a cascoded dump.
+     - Row residual_in_reads.

@@ -30,7 +30,7 @@ simulates its extraction; the rest of the macro is schematics with estimated wir
   |      |   | write driver and mux leg on one pair of data lines,       |
   |      |   | Hsu-Ho amplifier with 5-bit trim, output latch -> Q[k]    |
   |      |   +-----+------------------------^------------------^--------+
-  |      |         | Q3..Q0                 | T[k][4:0], CAL   | VBP, VCG
+  |      |         | Q3..Q0                 | T[k][4:0], CAL   | VBP, VCG, VCT
   |      v         v                        |           +------+------+
   +----> vicsa_cal (SystemVerilog) ---------+           | vicsa_bias  |
    REQ ---> four searches in parallel --> READY         +-------------+
@@ -187,6 +187,7 @@ the search again.
 | macro | core and logic from a 100 ns supply ramp with reset held, calibration, then a write of every row and column position, each followed by a read of the opposite value in the same column, then the complements | cal_cycles, bits_read, bits_wrong, read_energy_pj |
 | access | core and logic, calibration, then both values through the slowest cell | t_access_ns |
 | sense | one slice with its group's idle legs and the bias; see below | offset_raw_ua, residual_ua, lsb_ua, full_scale_ua, settle_ua, vbp_move_mv, margin_ua |
+| offset | core and logic with every word line held low, calibration, then each amplifier's trip searched in reads of column 0, one decision a cycle; see below | residual_ua, trim codes |
 | cell | one cell through its mux leg, the real amplifier holding the data lines | iread_ua, idle_ratio, read_fraction, mux_drop_mv |
 | snm | one cell's read butterfly with the bitlines at the supply | read_snm_mv |
 | sa_loop | one amplifier while sensing, clamp loop broken at a gate, AC | loop_gain, v_dl and each device's margin above saturation |
@@ -208,6 +209,15 @@ over the amplifier's decisions, switching each trial code at the falling edge as
 does, then holds a code and brackets the current, drawn from one data line through an nfet
 mirror, at which the decision flips. The logic itself does not run in this bench; the macro
 and access benches run it on transistors.
+
+The offset bench reads the residual as the core does, one read after another, with the
+four amplifiers on the shared bias and the core's own timing. It runs a copy of the core
+that `tools/core_wl_off.py` writes with every word line held low, so that no cell conducts,
+and a search instrument (`benches/cosim/vicsa_trip_search.sv`) shares the logic's
+co-simulation. After READY, at each falling edge the instrument takes each amplifier's
+decision and moves a current drawn through an nfet mirror from DL or DLB by successive
+approximation, 31.25 nA a step over 9 decisions. `vicsa/offset.py` takes the trip from the
+currents that the meters read at each strobe.
 
 The model (`model/vicsa_ber.py`) takes its parameters from its own simulations at the
 corner that signoff gives, on the sense bench's characterised edges. One deck holds 12
