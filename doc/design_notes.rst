@@ -467,12 +467,12 @@ Windows from one timebase
 Strobe window cut short by a slow strobe edge
    With the trim cascode, ``signoff sim sense`` over 16 samples read a
    residual of 106 uA in sample 5 at ff, 85 C and 1.95 V, and 16 uA in the
-   same sample at sf and 0 C: the amplifier decided 0 at every current
-   short of -87 uA. The characterised edges put that sample's strobe window
+   same sample at sf and 0 C, where the amplifier decided 0 at every
+   current short of -87 uA. The characterised edges put that sample's strobe window
    at 0.62 ns and SEN's close 0.45 ns after the strobe, against 0.8 to
    1.3 ns in the other samples, and a read of -20 uA with the strobe held
-   two taps longer decided 1, as it should. The last starved stage rises over 2.4 ns (20 to 80%)
-   at that corner, and the strobe gate, whose threshold sits above the first
+   two taps longer decided 1, as it should. The last starved stage rises
+   over 2.4 ns (20 to 80%) at that corner, and the strobe gate, whose threshold sits above the first
    tap's, switched 0.29 ns after the tap chain had started, so the window
    depended on the ramp and on the gates' mismatch. Two inverters now square
    the strobe before it reaches both. Over 16 samples the window then spread
@@ -482,11 +482,29 @@ Strobe window cut short by a slow strobe edge
    at the ninth tap, two later than before, so that the comparator sees its
    inputs until it is reset.
 
-   Sample 12 of the same runs still reads an offset before trim of 23 uA
-   and an LSB of 1.6 uA at sf, 0 C, where its calibrated residual is
-   0.22 uA: its trip in bitline current moves four times as far for each
-   trim step as in the other samples. The cause has not been traced. The
-   residual row holds there, and the offset before trim is reported only.
+   Sample 12 of the same runs still read an offset before trim of 23 uA
+   and an LSB of 1.6 uA at sf, 0 C, for the reason given in Output latch
+   missing late decisions.
+
+Output latch missing late decisions at sf, 0 C (open)
+   ``signoff sim sense --corner sf_cold --samples 16`` on the extracted
+   slice read sample 12 at an offset before trim of 23.3 uA, an LSB of
+   1.59 uA and a margin of 5.1 uA, where sample 11 read 1.4, 0.46 and
+   17.9 uA, and a residual of 0.22 uA. A copy of the bench's session that
+   saved the amplifier's nodes showed why. At 1.3 V the comparator's
+   outputs split only about 2.0 ns after the strobe rises, and the strobe
+   and SEN fall 2.05 ns after it, so the set input of the output latch
+   is at 0.35 V when the comparator is reset and its pulse ends soon
+   after. With the X nodes 4.5 mV apart (code 01110) the latch was set,
+   but with them 83 mV apart on the same side (code 0, 19 uA drawn from DLB)
+   it was not, and Q kept its old value. The decision then follows how
+   fast the comparator resolves more than the sign of its input, which
+   the search reads as a large offset and LSB. The strobe's kick pulls
+   the X nodes from 0.60 to 0.54 V, which leaves the lvt input pair
+   little overdrive at sf and 0 C. A strobe window longer than the
+   comparator's resolution with margin, or a faster comparator, is the
+   fix. Neither is in this revision. The residual row holds in all 16
+   samples, and no run has yet shown a read returning the old value.
 
 Column select closing late with the real mux load (open)
    ``timing`` loads SEL_N with eight small pfets, a tenth of the gate area of

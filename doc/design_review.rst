@@ -320,8 +320,16 @@ A run named here is one that CI makes unless the row says otherwise.
      - ``make staircase`` (recorded in the design notes); the model's
        ``half_unit_ua``; row residual_offset.
    * - T1
-     - At ff, 85 C, 1.3 V reads after READY tripped at -1.42 uA: at SEN
-       switched-on trim nodes, the half unit's too, drew charge from X.
+     - At ff, 85 C, 1.3 V reads after READY tripped at -1.42 uA, because
+       switched-on trim nodes, the half unit's too, drew charge from X at SEN.
      - serious
      - Units summed through a cascode, idle ones to a cascoded dump.
      - Row residual_in_reads.
+   * - T2
+     - At sf, 0 C, 1.3 V one sense sample's comparator split 2.0 ns after
+       the strobe, which closes at 2.05 ns, and the output latch kept the
+       old Q.
+     - serious
+     - Open. A strobe window longer than the comparator's resolution, or a
+       faster comparator, would fix it.
+     - No row covers it. ``sense`` at sf_cold shows it as offset and LSB.
