@@ -191,27 +191,32 @@ extracted slice.
      - extracted slice
    * - Read access, clock to Q, 1.3 V, 0 and 85 C
      - at most 10 ns
-     - 5.12 to 8.31 ns
+     - 4.90 to 8.05 ns
      - access
      - extracted slice
    * - Residual offset after trim
      - at most 1 uA
-     - 0.016 to 0.82 uA
+     - 0.0002 to 0.54 uA
      - sense, 16 samples a corner
+     - extracted slice
+   * - Residual offset in reads after calibration, 1.3 V, tt and ff at 85 C
+     - at most 1 uA
+     - 0.19 to 0.56 uA
+     - offset, 4 core samples (16 amplifiers) a corner
      - extracted slice
    * - Offset before trim
      - reported
-     - 0.006 to 4.14 uA
+     - 0.005 to 5.61 uA, and 9.7 and 23.3 uA in one sample
      - sense
      - extracted slice
    * - Trim step (LSB)
      - reported
-     - 0.33 to 0.71 uA
+     - 0.29 to 0.71 uA, and 1.59 uA in one sample
      - sense
      - extracted slice
    * - Read margin sigma, tt, 1.3 V
      - reported
-     - 0.582 uA
+     - 1.074 uA
      - sense, 50 samples
      - extracted slice
    * - Read bit-error probability, 1.3 V
@@ -221,12 +226,12 @@ extracted slice.
      - model
    * - Read margin sigma, tt, 1.3 V
      - within 25% of the sense bench
-     - 0.565 uA (2.9% below)
+     - 0.494 uA (54% below, not met)
      - model
      - model
    * - Read energy, tt, 1.8 V
      - at most 11 pJ
-     - 14.2 pJ (not met)
+     - 13.8 pJ (not met)
      - macro
      - extracted slice
    * - Cell read current, 1.3 V
@@ -246,12 +251,12 @@ extracted slice.
      - schematic
    * - Bias start-up after the supply
      - at most 200 ns
-     - 93 to 157 ns
+     - 112 to 154 ns
      - startup
      - schematic
    * - Standby current, ff, 85 C, 1.3 V
      - 500 nA aimed at
-     - 85 uA (not met)
+     - 87 uA (not met)
      - standby
      - extracted slice
    * - Calibration logic slack, slow and fast corners, 5% derate
@@ -265,10 +270,14 @@ extracted slice.
      - logic
      - Icarus
 
-The run was ``signoff run`` in CI on revision 80f53b0. Read energy misses
+The run was ``signoff run`` in CI on revision f2af21b. Read energy misses
 its limit, and three recorded attempts show it out of reach in this
-architecture (see the Design notes, Read energy over the limit). Standby is
-a goal only: the bias stays on while the clock is stopped.
+architecture (see the Design notes, Read energy over the limit). The model
+no longer agrees with the sense bench's margin sigma. One mismatch sample's
+comparator resolves about when the strobe closes, so its output latch can
+miss a decision, which shows as the one large offset, LSB and margin above
+(see the Design notes, Output latch missing late decisions). Standby is a
+goal only, because the bias stays on while the clock is stopped.
 
 Curves
 ------
@@ -312,9 +321,10 @@ Supply sweep
 ------------
 
 ``make sweep`` ran the access, macro and model benches at 1.3, 1.5, 1.8 and
-1.95 V, on the circuits and logic of revision bb153ad, whose slice differs
-from this one only in the spacing of the trim units' trunks. Every run gave
-its figures, and none failed. Its table is ``doc/data/sweep.csv``.
+1.95 V, on the circuits and logic of revision bb153ad. This revision adds the
+trim cascode to the slice and the bias, squares the strobe and closes SEN and
+the column select two taps later, and the sweep was not run again on it.
+Every run of that sweep gave its figures, and none failed. Its table is ``doc/data/sweep.csv``.
 
 .. list-table::
    :header-rows: 1

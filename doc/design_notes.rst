@@ -198,6 +198,20 @@ Least bit lost where bit 1 is clear
    trim node. The trim cascode of the next entry holds the unit nodes still
    at SEN.
 
+   With the cascode, ``make staircase`` on revision f2af21b moved the trip
+   by 0.33 to 0.46 uA for every step of magnitude 2 and up at tt, and by
+   0.46 to 0.61 uA at fs_hot, so bit 0 now counts as much as the others. The
+   first step of each sign is larger: code 00001 moved the trip from code 0
+   by 0.86 uA at tt and 0.88 uA at fs_hot, and code 10001 by 0.75 uA at tt.
+   At fs_hot code 10001 tripped 1.23 uA on the wrong side of code 0, so the
+   ladders of the two signs lie about 1.4 uA apart there and the staircase
+   is not monotonic across the sign (open). At code 0 no unit feeds the trim
+   node. In the probe of Output latch missing late decisions, at sf and
+   0 C, the trim node was still 0.13 V below its X node at the strobe at
+   code 0, which points at the trim node's own charge. That was not tested
+   at fs_hot. The sense bench's residuals at fs_hot stayed at 0.39 uA or
+   less over its 16 samples.
+
 Residual over the limit in reads after calibration
    The sense bench starts each read from the operating point, with one
    amplifier on the bias. The offset bench was written to read the residual
@@ -251,6 +265,19 @@ Residual over the limit in reads after calibration
    0, code 00001 and a residual of +0.18 uA at ff, 85 C, and -1.54 uA,
    code 00010 and -0.18 uA at fs_hot, -0.62 uA, code 00000 and -0.35 uA at
    tt, and -0.59 uA, code 00000 and -0.26 uA at sf_cold.
+
+   The CI run of revision f2af21b read the row residual_in_reads at 0.19
+   to 0.56 uA over four core samples (16 amplifiers) each at tt and at ff,
+   85 C, both at 1.3 V, and the row residual_offset at 0.0002 to 0.54 uA
+   over the 80 samples of the sense bench, against 0.016 to 0.82 uA before.
+   A first CI attempt, with 16 core samples a corner, was stopped after 74
+   minutes, before the offset bench had started, because the macro runs had
+   passed their 40-minute time-out and the model run at tt its 15-minute
+   one. On this machine the benches took about 2.4 times the CPU time of
+   the earlier CI runs. The row now takes four core samples, as many
+   amplifiers as the sense bench's rows, and the macro and model runs have
+   60 and 30 minutes. The offset bench then took 99 CPU minutes, and the
+   whole CI run 136 minutes.
 
 Decision still moving after the strobe (open)
    ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
@@ -505,6 +532,14 @@ Output latch missing late decisions at sf, 0 C (open)
    comparator's resolution with margin, or a faster comparator, is the
    fix. Neither is in this revision. The residual row holds in all 16
    samples, and no run has yet shown a read returning the old value.
+
+   The CI run of revision f2af21b read the same sample 12 at a margin of
+   24.6 uA at tt and 1.3 V, against 17.1 to 20.1 uA in the other 49 samples,
+   which raised the margin sigma from 0.694 to 1.074 uA and took the model's
+   agreement to 54%. The model's amplifier deck read the half unit at 1.02
+   to 1.48 LSB at sf_cold, against 0.22 to 0.90 LSB at the other corners.
+   Neither was traced to the comparator, but both fit a decision that
+   depends on how fast the comparator resolves.
 
 Column select closing late with the real mux load (open)
    ``timing`` loads SEL_N with eight small pfets, a tenth of the gate area of

@@ -310,13 +310,12 @@ A run named here is one that CI makes unless the row says otherwise.
        about an LSB where it is set, so at fs_hot the staircase is not
        monotonic and the search cannot resolve its last bit.
      - serious
-     - Partly fixed. A switched-on unit brings its node's capacitance,
-       coupled to its neighbours' nodes in the layout, to the trim node,
-       which moves with the X node at SEN. The unit trunks now keep an empty
-       slot on each side, and the staircase is monotonic at tt and fs_hot,
-       but bit 0 still moves the trip by as little as 0.08 uA where bit 1 is
-       clear. A cascode that holds the unit nodes still at SEN is the next
-       step.
+     - Partly fixed. A switched-on unit's node drew charge from X through
+       the trim node at SEN. The unit trunks keep an empty slot on each side,
+       and a cascode now holds the unit nodes still (T1), so every step of
+       magnitude 2 and up moves the trip by 0.33 to 0.61 uA. The first step
+       of each sign is up to twice as large, and at fs_hot the two signs'
+       ladders lie about 1.4 uA apart (open).
      - ``make staircase`` (recorded in the design notes); the model's
        ``half_unit_ua``; row residual_offset.
    * - T1

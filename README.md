@@ -43,12 +43,10 @@ dummy read in every cycle.
 ## Results
 
 Each figure below was printed by the `signoff run` that CI made on a clean clone of revision
-80f53b0, whose circuits, logic and benches this revision keeps, and a range covers the
+f2af21b, whose circuits, logic and benches this revision keeps, and a range covers the
 corners, temperatures and mismatch samples of that run. The column "from" says whether the
 figure comes from the model, from a bench that simulated the extracted slice, or from
-schematics only. The run took 50 minutes on 8 cores (2995 s), 35.8 CPU minutes per core at
-best. A second CI run, on revision e405420 after changes to the logic bench's CPU log, the
-post script and the tests, printed the same verdicts and figures in 52 minutes (3110 s).
+schematics only. The run and its time are described under Getting started.
 
 | Figure | Limit | Result | Bench and conditions | From |
 |---|---|---|---|---|
@@ -56,22 +54,23 @@ post script and the tests, printed the same verdicts and figures in 52 minutes (
 | Bits read wrong at 1.2 V (stretch) | 0 | 0 | macro, tt, 1.2 V | extracted slice |
 | Bits written and read back | at least 128 | 128 | macro | extracted slice |
 | Calibration cycles | at most 40 | 18 at every corner | macro | extracted slice |
-| Read access at 1.3 V | at most 10 ns | 5.12 to 8.31 ns | access, 0 and 85 C | extracted slice |
-| Residual offset after trim | at most 1 uA | 0.016 to 0.82 uA | sense, 16 samples a corner | extracted slice |
-| Offset before trim (reported) | | 0.006 to 4.14 uA | sense | extracted slice |
-| Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.33 to 0.71 uA | sense | extracted slice |
-| Margin sigma at 1.3 V (stretch) | | 0.582 uA, none missing | sense, tt, 50 samples | extracted slice |
-| Read energy | at most 11 pJ | 14.2 pJ | macro, tt, 1.8 V | extracted slice |
+| Read access at 1.3 V | at most 10 ns | 4.90 to 8.05 ns | access, 0 and 85 C | extracted slice |
+| Residual offset after trim | at most 1 uA | 0.0002 to 0.54 uA | sense, 16 samples a corner | extracted slice |
+| Residual in reads after calibration (project row) | at most 1 uA | 0.19 to 0.56 uA | offset, tt and ff at 85 C, 1.3 V, 4 core samples (16 amplifiers) a corner | extracted slice |
+| Offset before trim (reported) | | 0.005 to 5.61 uA, and 9.7 and 23.3 uA in sample 12 at ff_hot and sf_cold (see below) | sense | extracted slice |
+| Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.29 to 0.71 uA, and 1.59 uA in sample 12 at sf_cold (see below) | sense | extracted slice |
+| Margin sigma at 1.3 V (stretch) | | 1.074 uA, none missing | sense, tt, 50 samples | extracted slice |
+| Read energy | at most 11 pJ | 13.8 pJ | macro, tt, 1.8 V | extracted slice |
 | Read bit-error probability at 1.3 V | at most 1e-6 | 3e-7 at every corner, the bound of 1e7 draws with none failing | model | model |
 | Model samples | at least 1e7 | 1e7 | model | model |
-| Model margin sigma at 1.3 V (stretch) | | 0.565 uA | model, tt | model |
-| Model against transistors, margin sigma | within 25% | 2.9% | goal model_agreement | model and extracted slice |
+| Model margin sigma at 1.3 V (stretch) | | 0.494 uA | model, tt | model |
+| Model against transistors, margin sigma | within 25% | 54% (not met) | goal model_agreement | model and extracted slice |
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 23.9 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
 | Clamp loop gain | at most 0.9 | 0.053 to 0.088 | sa_loop | schematic |
-| Bias start-up | at most 200 ns | 93 to 157 ns | startup | schematic |
+| Bias start-up | at most 200 ns | 112 to 154 ns | startup | schematic |
 | Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
-| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 85 uA | standby | extracted slice |
+| Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 87 uA | standby | extracted slice |
 | Logic against the model | 0 failures, at least 100 cases | 0 failures in 260 calibrations | logic | Icarus |
 | Logic outputs unknown after reset | 0 | 0 | logic | Icarus |
 | Setup slack, slow and fast | at least 0 | 0.339 and 1.531 ns | flow, 5% derate | routed logic |
@@ -81,8 +80,13 @@ post script and the tests, printed the same verdicts and figures in 52 minutes (
 | Slice DRC, LVS, extraction and read and write | clean, match, 0 bits wrong | passed | signoff/vicsa_slice.toml | extracted slice |
 
 The read energy is over the limit and stands in `signoff/pending` with its three recorded
-attempts. The Design notes under `doc/` describe it and the other open items, the Design
-review lists the faults found in the plan with their fixes, and the user guide is
+attempts. The model's agreement with the sense bench is also listed there. One mismatch
+sample, sample 12, reads an offset before trim of 23.3 uA, an LSB of 1.59 uA and a margin of
+5.1 uA at sf, 0 C and a margin of 24.6 uA at tt, 1.3 V, because its comparator resolves
+about when the strobe closes and the output latch can miss the decision. That fault is open
+(review case T2). Without sample 12 the sense bench's margin sigma is 0.694 uA, still 29%
+from the model. The Design notes under `doc/` describe these and the other open items, the
+Design review lists the faults found in the plan with their fixes, and the user guide is
 `doc/datasheet.rst`.
 
 ![The drawn slice: 16 cells above their periphery, the amplifier below](doc/vicsa_slice_layout.png)
@@ -109,10 +113,17 @@ make check    # build, then run the logic's search test and the Python tests
 `make sim` leaves its logs in `build/sim`. It prints the macro's figures and the rows that
 they miss, and it fails only when a simulation fails or gives no figures. The sign-off
 command `signoff` is a tool that the project needs: `signoff run signoff/vicsa.toml` signs
-off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. In CI the two took
-50 minutes on 8 cores, 36 CPU minutes per core at best. The last line of each is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`.
+off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. The last line of
+each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`.
+
+`.ci/run` on a clean clone of revision f2af21b took 136 minutes (8183 s) on an 8-thread
+machine at 2 GHz, 99 CPU minutes per core at best for the rows' runs and 32 minutes more for
+the planted faults, which is over CI's 120-minute limit. The CI runs of revision 80f53b0
+took 50 minutes, 36 CPU minutes per core at best. The benches that both
+revisions hold took about 2.4 times as much CPU time in the later run, and the offset bench
+adds 99 CPU minutes. That run ended SIGNOFF FAIL on the goal model_agreement, which now
+stands in `signoff/pending`, and SIGNOFF PASS for the slice.
 
 Runs outside CI are make targets: `make layout` draws the slice, `make convergence` repeats
 `access` and `sense` with the tolerance and step ceiling halved, `make crossings` runs each
