@@ -37,6 +37,10 @@ Convergence
    moved by -0.30% to +0.13% (at most 0.017 ns), the residuals by at most
    0.018 uA, the settling figure by at most 0.027 uA, the margin by at most
    0.018 uA, and the LSB, full scale and raw offset by under 0.01%.
+   ``make convergence CONVERGENCE_BENCHES=offset CONVERGENCE_CORNERS=ff_hot``
+   on revision f2af21b read two core samples at ff, 85 C and 1.3 V. The
+   worst residual in reads moved by at most 0.0006 uA (0.31%), and every
+   amplifier's code stayed the same.
 
 CPU budget
    One trtol=1 run of each core bench set the budget: ``macro`` 16 to 18 CPU
