@@ -88,6 +88,12 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaises(WaveError):
             offset.figures(table)
 
+    def test_meters_not_measuring(self):
+        print("meters that see no drawn current, or a tenth of it, fail")
+        for gain in (0.0, 0.1):
+            with self.assertRaises(WaveError):
+                offset.figures(offset_table([0.1e-6] * 4, gain=gain))
+
     def test_ready_late(self):
         print("a search that starts before READY fails")
         with self.assertRaises(WaveError):

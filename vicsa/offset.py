@@ -20,6 +20,10 @@ SAMPLE_BEFORE_FALL_NS = 0.3
 # lie one step apart; a wider bracket means that the search went astray
 WIDEST_BRACKET = 0.1e-6
 
+# The search's second read lies 4 uA from its first, so meters that see the
+# reads span less than half that are not measuring the drawn current
+NARROWEST_SPAN = 2e-6
+
 
 def meter(table, k, side):
     """Current drawn through amplifier k's injector on DL or DLB."""
@@ -71,6 +75,10 @@ def search_reads(table, k):
         moment = first_crossing(time, strobe, supply / 2, +1, edge, fall)
         decided = logic_level(value_at(time, output, fall - SAMPLE_BEFORE_FALL_NS * 1e-9), supply)
         reads.append((value_at(time, drawn, moment), decided))
+    currents = [current for current, _ in reads]
+    if max(currents) - min(currents) < NARROWEST_SPAN:
+        raise WaveError(f"the meters of amplifier {k} saw the search's currents span only "
+                        f"{(max(currents) - min(currents)) * 1e6:.3f} uA")
     return reads
 
 
