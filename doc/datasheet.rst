@@ -236,7 +236,7 @@ extracted slice.
      - extracted slice
    * - Cell read current, 1.3 V
      - at least 5 uA
-     - 13.6 to 23.9 uA
+     - 13.6 to 24.0 uA
      - cell, 20 samples
      - schematic
    * - Read static noise margin, 1.3 V
@@ -246,7 +246,7 @@ extracted slice.
      - schematic
    * - Clamp loop gain
      - at most 0.9
-     - 0.053 to 0.088
+     - 0.054 to 0.088
      - sa_loop
      - schematic
    * - Bias start-up after the supply

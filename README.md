@@ -65,9 +65,9 @@ schematics only. The run and its time are described under Getting started.
 | Model samples | at least 1e7 | 1e7 | model | model |
 | Model margin sigma at 1.3 V (stretch) | | 0.494 uA | model, tt | model |
 | Model against transistors, margin sigma | within 25% | 54% (not met) | goal model_agreement | model and extracted slice |
-| Cell read current at 1.3 V | at least 5 uA | 13.6 to 23.9 uA | cell, 20 samples, 0 and 85 C | schematic |
+| Cell read current at 1.3 V | at least 5 uA | 13.6 to 24.0 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
-| Clamp loop gain | at most 0.9 | 0.053 to 0.088 | sa_loop | schematic |
+| Clamp loop gain | at most 0.9 | 0.054 to 0.088 | sa_loop | schematic |
 | Bias start-up | at most 200 ns | 112 to 154 ns | startup | schematic |
 | Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
 | Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 87 uA | standby | extracted slice |
