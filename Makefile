@@ -12,7 +12,7 @@ COSIM := build/cosim/vicsa_cal_cosim.so
 OFFSET_COSIM := build/cosim/vicsa_offset_cosim.so
 VECTORS := $(foreach bench,macro access standby recal reset_write reset_read offset,build/bench/$(bench)_vectors.txt)
 
-.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross recalibrate reset-in-write staircase sweep flow clean
+.PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross sense-diagnostics recalibrate reset-in-write staircase sweep flow clean
 
 all: netlists build/vicsa_sa_cut.spice cosim vectors layout build/bench/vicsa_core_wl_off.sp
 
@@ -136,6 +136,19 @@ residual-cross: all
 	VICSA_SENSE_CROSS=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	  --samples $(CROSS_SAMPLES) -j $(JOBS) --out $(CROSS_OUT) | tee $(CROSS_OUT).log
 	@$(PYTHON) tools/sim_status.py $(CROSS_OUT).log sense
+
+# The trim step at full scale (lsb_ua, full_scale_ua) and the move of the
+# decision under a strobe 0.5 ns late (settle_ua), searched in every sense
+# sample beside the rows' figures. Outside CI: it takes about as many reads
+# again as the rows' figures.
+DIAGNOSTICS_SAMPLES ?= 16
+DIAGNOSTICS_OUT ?= build/sense_diagnostics
+
+sense-diagnostics: all
+	@mkdir -p $(DIAGNOSTICS_OUT)
+	VICSA_SENSE_DIAGNOSTICS=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	  --samples $(DIAGNOSTICS_SAMPLES) -j $(JOBS) --out $(DIAGNOSTICS_OUT) | tee $(DIAGNOSTICS_OUT).log
+	@$(PYTHON) tools/sim_status.py $(DIAGNOSTICS_OUT).log sense
 
 # Calibrate at one end of the supply range, write, step every supply to the
 # other end, request a new search and read the words back, at typical.

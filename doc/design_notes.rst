@@ -284,8 +284,9 @@ Residual over the limit in reads after calibration
    whole CI run 136 minutes.
 
 Decision still moving after the strobe (open)
-   ``sense`` prints ``settle_ua``, the move of the decision point for a strobe
-   0.5 ns later. In the CI run of this revision, on the extracted slice, it
+   ``make sense-diagnostics`` prints ``settle_ua``, the move of the decision
+   point for a strobe 0.5 ns later; CI no longer searches it. In the CI run
+   of revision f2af21b, on the extracted slice, it
    reads 0.001 to 0.98 uA over 16 samples a corner (0.22 to 0.98 uA at
    fs_hot), above the 0.1 uA aimed at in 44 of the 80 runs: every fs_hot
    sample, 14 at tt, six at ss_cold and at sf_cold, and two at ff_hot. In

@@ -36,8 +36,10 @@ A run named here is one that CI makes unless the row says otherwise.
      - A self-biased, supply-independent reference (``vicsa_bias``) sets the
        load and trim currents. The LSB is held at 0.7 uA or less at every
        corner.
-     - ``sense`` prints ``lsb_ua`` at every corner; ``startup`` runs at every
-       corner (row bias_startup).
+     - Row residual_offset at every corner's own supply. ``model`` prints
+       ``lsb_ua`` at every corner at 1.3 V, and ``make sense-diagnostics``
+       at each corner's own supply; ``startup`` runs at every corner (row
+       bias_startup).
    * - R3
      - Keeping a bit when the decision does not flip truncates. An offset of
        0.95 LSB ends at code 0 and 5.9 LSB at code 5, so the residual
@@ -171,8 +173,8 @@ A run named here is one that CI makes unless the row says otherwise.
        read moves them by that much. The strobe follows SEN through four
        stages starved from VBP, so its delay does not shrink with the
        supply.
-     - ``sense`` prints ``settle_ua``, the move of the decision point for a
-       strobe 0.5 ns later, at every corner. It reads 0.02 to 0.63 uA, over
+     - ``make sense-diagnostics`` (outside CI) prints ``settle_ua``, the move
+       of the decision point for a strobe 0.5 ns later, at every corner. It read 0.02 to 0.63 uA, over
        the 0.1 uA aimed at in several samples, which the design notes list
        as open; row residual_offset.
    * - V3
@@ -184,7 +186,8 @@ A run named here is one that CI makes unless the row says otherwise.
        every supply, through small switches, and an idle unit's current is
        dumped to ground so that its switch leaks nothing. Every weight is
        built of equal 1 um by 2.2 um units.
-     - ``sense`` prints ``lsb_ua`` and ``full_scale_ua`` at every corner;
+     - ``model`` prints ``lsb_ua`` at every corner at 1.3 V in CI, and
+       ``make sense-diagnostics`` ``lsb_ua`` and ``full_scale_ua``;
        row residual_offset.
    * - V4
      - The load (8 uA) is below the cell current (11.6 to 18.8 uA at 1.3 V),

@@ -535,8 +535,11 @@ def nominal(values, supply):
     return values[0] if supply < 1.5 else values[1]
 
 
-def measure(bench, strobe_shift=None, cross=False):
-    """Every figure of one sample."""
+def measure(bench, strobe_shift=None, cross=False, diagnostics=False):
+    """Every figure of one sample. The rows read the code, the raw offset,
+    the residual and the margin; the trim step at full scale and the move
+    of the decision under a late strobe are searched on request only, since
+    they take about as many reads again."""
     bench.start()
     try:
         print(f"step_scale {bench.read_step_scale():g}", file=sys.stderr)
@@ -550,26 +553,28 @@ def measure(bench, strobe_shift=None, cross=False):
         code = follow_logic(lambda trial: bench.read(RAW, edges, trial, 0.0)[0])
         print(f"code {code:05b}", file=sys.stderr)
 
-        # Offset and trim step at code 0 and at full scale, from the logic's code
-        guess_lsb = nominal(NOMINAL_LSB, bench.supply)
-        raw = search(bench, RAW, edges, 0, -trim_shift(code, guess_lsb, half=True))
-        full = search(bench, FULL_SCALE, edges, trim_code(0, TRIM_FULL_SCALE),
-                      raw + trim_shift(trim_code(0, TRIM_FULL_SCALE), guess_lsb))
-        lsb = (full - raw) / TRIM_FULL_SCALE
+        # Offset at code 0, from the logic's code
+        lsb = nominal(NOMINAL_LSB, bench.supply)
+        raw = search(bench, RAW, edges, 0, -trim_shift(code, lsb, half=True))
+        figures = {"offset_raw_ua": abs(raw) * 1e6}
 
-        # Residual with the half unit on, then the same with a late strobe
+        # Trim step at full scale, on request
+        if diagnostics:
+            full = search(bench, FULL_SCALE, edges, trim_code(0, TRIM_FULL_SCALE),
+                          raw + trim_shift(trim_code(0, TRIM_FULL_SCALE), lsb))
+            lsb = (full - raw) / TRIM_FULL_SCALE
+            figures["lsb_ua"] = lsb * 1e6
+            figures["full_scale_ua"] = lsb * TRIM_FULL_SCALE * 1e6
+
+        # Residual with the half unit on, then, on request, the same with a
+        # late strobe
         residual = search(bench, RESIDUAL, edges, code, raw + trim_shift(code, lsb, half=True))
-        vbp_move = bench.vbp_move
-        late = search(bench, LATE, edges, code, residual)
-        figures = {
-            "offset_raw_ua": abs(raw) * 1e6,
-            "residual_ua": abs(residual) * 1e6,
-            "lsb_ua": lsb * 1e6,
-            "full_scale_ua": lsb * TRIM_FULL_SCALE * 1e6,
-            "settle_ua": abs(late - residual) * 1e6,
-            "vbp_move_mv": abs(vbp_move) * 1e3,
-            "trim_code": code,
-        }
+        figures["residual_ua"] = abs(residual) * 1e6
+        figures["vbp_move_mv"] = abs(bench.vbp_move) * 1e3
+        if diagnostics:
+            late = search(bench, LATE, edges, code, residual)
+            figures["settle_ua"] = abs(late - residual) * 1e6
+        figures["trim_code"] = code
 
         # Residual with codes found at the far end of the temperature range,
         # then of the supply range, read back at the corner's own condition.
@@ -643,7 +648,9 @@ def main(argv=None):
         bench = Bench(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
         cross = os.environ.get("VICSA_SENSE_CROSS", "") == "1"
-        figures = staircase(bench) if args.staircase else measure(bench, strobe_shift_from_environment(), cross)
+        diagnostics = os.environ.get("VICSA_SENSE_DIAGNOSTICS", "") == "1"
+        figures = staircase(bench) if args.staircase else \
+            measure(bench, strobe_shift_from_environment(), cross, diagnostics)
     except KeyError as missing:
         error = f"the environment lacks {missing}"
     except (WaveError, SimulationError, ValueError) as failure:
