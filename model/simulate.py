@@ -276,7 +276,8 @@ class Amplifiers:
         full = search_all(lambda levels: self.read(access, trim_code(0, FULL_SCALE), 1, levels),
                           [Search(offset + FULL_SCALE * lsb, *FULL_SEARCH) for offset in raw])
         half = search_all(lambda levels: self.read(access, 0, 0, levels),
-                          [Search(offset + lsb / 2, *HALF_SEARCH) for offset in raw])
+                          [Search(offset + (top - offset) / FULL_SCALE / 2, *HALF_SEARCH)
+                           for offset, top in zip(raw, full)])
         return np.array(raw), np.array(full), np.array(half)
 
     def reference(self, edges):
