@@ -140,7 +140,9 @@ buffer, whose delay adds to the hold time that the cells' Liberty tables give.
 Calibration
 -----------
 
-Hold RST_N low until the supply is valid, then release it. The logic releases
+Hold RST_N low until the supply is valid, then release it. Calibration is
+shown from a discharged supply. A calibration started after a short power-down
+(2 us at 0 V) fails at sf, 0 C, 1.3 V. The logic releases
 its own reset on the second falling edge after RST_N rises, waits 8 cycles for
 the amplifier bias, decides the sign of each amplifier's offset at code 0, and
 tries bits 3 to 0 in turn, keeping a bit where the decision does not flip. CAL
@@ -249,7 +251,7 @@ extracted slice.
      - 0.054 to 0.088
      - sa_loop
      - schematic
-   * - Bias start-up after the supply
+   * - Bias start-up from a discharged supply
      - at most 200 ns
      - 112 to 154 ns
      - startup

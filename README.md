@@ -68,7 +68,7 @@ schematics only. The run and its time are described under Getting started.
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 24.0 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
 | Clamp loop gain | at most 0.9 | 0.054 to 0.088 | sa_loop | schematic |
-| Bias start-up | at most 200 ns | 112 to 154 ns | startup | schematic |
+| Bias start-up from a discharged supply | at most 200 ns | 112 to 154 ns | startup | schematic |
 | Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
 | Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 87 uA | standby | extracted slice |
 | Logic against the model | 0 failures, at least 100 cases | 0 failures in 260 calibrations | logic | Icarus |
@@ -139,8 +139,10 @@ flow into `build/flow`. The user guide is `doc/datasheet.rst`.
 
 ## Operation
 
-Hold RST_N low until the supply is valid. The logic releases its reset on the second falling
-clock edge after RST_N rises and starts calibration there. It first waits 8 cycles for the
+Hold RST_N low until the supply is valid. Calibration is shown from a discharged supply. A
+calibration started after a short power-down (2 us at 0 V) fails at sf, 0 C, 1.3 V. The logic
+releases its reset on the second falling clock edge after RST_N rises and starts calibration
+there. It first waits 8 cycles for the
 amplifier bias, then decides the sign of each amplifier's offset at code 0 and tries bits 3
 to 0 in turn, keeping a bit where the decision does not flip. CAL then falls, which switches
 on a half-unit current on the sign side to round the residual, and READY rises, 18 cycles
@@ -195,9 +197,9 @@ the search again.
 
 | Bench | Circuit and method | Prints |
 |---|---|---|
-| macro | core and logic from a 100 ns supply ramp with reset held, calibration, then a write of every row and column position, each followed by a read of the opposite value in the same column, then the complements | cal_cycles, bits_read, bits_wrong, read_energy_pj |
+| macro | core and logic from a 20 ns supply ramp with reset held, calibration, then a write of every row and column position, each followed by a read of the opposite value in the same column, then the complements | cal_cycles, bits_read, bits_wrong, read_energy_pj |
 | access | core and logic, calibration, then both values through the slowest cell | t_access_ns |
-| sense | one slice with its group's idle legs and the bias; see below | offset_raw_ua, residual_ua, lsb_ua, full_scale_ua, settle_ua, vbp_move_mv, margin_ua |
+| sense | one slice with its group's idle legs and the bias; see below | offset_raw_ua, residual_ua, vbp_move_mv, trim_code, margin_ua, and with `make sense-diagnostics` lsb_ua, full_scale_ua, settle_ua |
 | offset | core and logic with every word line held low, calibration, then each amplifier's trip searched in reads of column 0, one decision a cycle; see below | residual_ua, trim codes |
 | cell | one cell through its mux leg, the real amplifier holding the data lines | iread_ua, idle_ratio, read_fraction, mux_drop_mv |
 | snm | one cell's read butterfly with the bitlines at the supply | read_snm_mv |
@@ -218,8 +220,11 @@ replays those edges from sources, which keeps each read cheap. Each transient is
 that starts from the operating point. The bench follows the calibration logic's own search
 over the amplifier's decisions, switching each trial code at the falling edge as the logic
 does, then holds a code and brackets the current, drawn from one data line through an nfet
-mirror, at which the decision flips. The logic itself does not run in this bench; the macro
-and access benches run it on transistors.
+mirror, at which the decision flips. The logic itself does not run in this bench; the macro,
+access, offset and standby benches run its SystemVerilog in co-simulation. The trim step at
+full scale (lsb_ua, full_scale_ua) and the move of the decision under a strobe 0.5 ns late
+(settle_ua) take about as many reads again as the rows' figures, so `make sense-diagnostics`
+searches them outside CI. The model prints each corner's LSB in CI.
 
 The offset bench reads the residual as the core does, one read after another, with the
 four amplifiers on the shared bias and the core's own timing. It runs a copy of the core
