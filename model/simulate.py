@@ -101,24 +101,42 @@ def library_lines():
     ] + reader_lines() + [".ends model_reader"]
 
 
-def mismatch_header(header, directory, klu=True):
+def mismatch_header(header, directory, klu=True, instance=None):
     """A copy of the corner's header with mismatch switched on, keeping its
-    seed; without klu where .noise must run."""
+    seed; without klu where .noise must run. An instance number adds to the
+    seed, so that each amplifier's deck draws its own mismatch."""
     with open(header) as handle:
         lines = handle.read().splitlines()
     out = []
+    seeded = False
     for line in lines:
         fields = line.split()
-        if fields[:1] == [".option"] and not klu:
-            fields = [field for field in fields if field.lower() != "klu"]
+        if fields[:1] == [".option"]:
+            if not klu:
+                fields = [field for field in fields if field.lower() != "klu"]
+            if instance is not None:
+                fields = [reseed(field, instance) for field in fields]
+                seeded = seeded or any(field.lower().startswith("seed=") for field in fields)
             line = " ".join(fields)
         out.append(line)
+    if instance is not None and not seeded:
+        raise SimulationError(f"{header} sets no seed")
     out.append(".param MC_MM_SWITCH=1")
     name = "model_header.spice" if klu else "model_header_noise.spice"
+    if instance is not None:
+        name = f"model_header_{instance}.spice"
     path = os.path.join(directory, name)
     with open(path, "w") as handle:
         handle.write("\n".join(out) + "\n")
     return path
+
+
+def reseed(field, instance):
+    """An .option field with instance added to its seed."""
+    key, _, value = field.partition("=")
+    if key.lower() != "seed":
+        return field
+    return f"{key}={int(value) + instance}"
 
 
 class Search:
@@ -184,10 +202,10 @@ def search_all(read, searches):
 
 
 class Amplifiers:
-    """Many mismatched amplifiers in one deck, each with its own injection,
-    read together with the sense bench's replayed control edges."""
+    """Mismatched amplifiers in one deck, each with its own injection, read
+    together with the sense bench's replayed control edges."""
 
-    def __init__(self, directory, header, netlist, supply, count):
+    def __init__(self, directory, header, netlist, supply, count, name="model_amplifiers"):
         self.directory = directory
         self.supply = supply
         self.count = count
@@ -205,10 +223,11 @@ class Amplifiers:
             lines.append(f"irefb{index} 0 refb{index} dc 0")
             lines.append(f".ic v(xr{index}.xcolumn.xcell15.q)={{vdd}} v(xr{index}.xcolumn.xcell15.qb)=0")
         lines.append(".end")
-        deck = os.path.join(directory, "model_amplifiers.sp")
+        self.name = name
+        deck = os.path.join(directory, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write("\n".join(lines) + "\n")
-        self.session = Session(directory, deck, "model_amplifiers.log")
+        self.session = Session(directory, deck, f"{name}.log")
         if self.session.ask("model_defined $?step_scale") == "0":
             raise SimulationError("the configuration sets no step_scale")
         self.step_scale = float(self.session.ask("model_step_scale $step_scale"))
@@ -253,7 +272,7 @@ class Amplifiers:
         saves = ["v(sae)"]
         for index in range(self.count):
             saves += [f"v(xr{index}.q0)", f"i(v.xr{index}.xinject0.vmeter)", f"i(v.xr{index}.xinjectb0.vmeter)"]
-        table, edge, stop = self.transient(access, code, cal, 0, saves, "model_amplifiers.txt")
+        table, edge, stop = self.transient(access, code, cal, 0, saves, f"{self.name}.txt")
         time = column(table, "time")
         strobe = first_crossing(time, column(table, "v(sae)"), self.supply / 2, +1, edge, stop)
         decisions, currents = [], []
@@ -407,14 +426,26 @@ def simulate(root, directory, header, netlist, supply, amplifiers=AMPLIFIERS, ce
     mismatched = mismatch_header(header, directory)
     quiet = mismatch_header(header, directory, klu=False)
 
-    deck = Amplifiers(directory, mismatched, netlist, supply, amplifiers)
-    try:
-        bench.step_scale = deck.step_scale
-        edges = bench.characterise()
-        raw, full, half = deck.searches(edges)
-        reference, edge = deck.reference(edges)
-    finally:
-        deck.close()
+    # Search each amplifier in a deck of its own. Twelve in one deck took
+    # 17 s a read against 0.6 s for one alone, with about as many time
+    # points.
+    raw, full, half = [], [], []
+    edges = reference = edge = step_scale = None
+    for index in range(amplifiers):
+        deck = Amplifiers(directory, mismatch_header(header, directory, instance=index), netlist, supply, 1,
+                          name=f"model_amplifier_{index}")
+        try:
+            if edges is None:
+                step_scale = bench.step_scale = deck.step_scale
+                edges = bench.characterise()
+            found = deck.searches(edges)
+            if reference is None:
+                reference, edge = deck.reference(edges)
+        finally:
+            deck.close()
+        for values, value in zip((raw, full, half), found):
+            values.append(value[0])
+    raw, full, half = np.array(raw), np.array(full), np.array(half)
     # Print every instance, to show that each drew its own mismatch
     for index, (offset, top, rounded) in enumerate(zip(raw, full, half)):
         print(f"amplifier {index}: raw offset {offset * 1e6:+.3f} uA, LSB {(top - offset) / FULL_SCALE * 1e6:.3f} uA, "
@@ -422,7 +453,7 @@ def simulate(root, directory, header, netlist, supply, amplifiers=AMPLIFIERS, ce
     write_table(os.path.join(directory, AMPLIFIER_TABLE), ["raw_ua", "full_ua", "half_ua"],
                 np.column_stack([raw, full, half]) * 1e6)
 
-    currents = cell_currents(directory, mismatched, netlist, supply, edges, reference, edge, cells, deck.step_scale)
+    currents = cell_currents(directory, mismatched, netlist, supply, edges, reference, edge, cells, step_scale)
     print(f"cells: {len(currents)} read, {np.min(currents) * 1e6:.3f} to {np.max(currents) * 1e6:.3f} uA, "
           f"{len(np.unique(np.round(currents * 1e9)))} distinct to 1 nA", file=sys.stderr)
     write_table(os.path.join(directory, CELL_TABLE), ["cell_ua"], currents[:, None] * 1e6)

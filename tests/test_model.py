@@ -7,7 +7,8 @@ import unittest
 
 import numpy as np
 
-from model.simulate import Search, search_all, write_table
+from model.simulate import Search, mismatch_header, search_all, write_table
+from vicsa.pipe import SimulationError
 from model.vicsa_ber import (AMPLIFIER_TABLE, CELL_TABLE, NOISE_TABLE, Parameters, TableError,
                              error_probability, logic_code, logic_codes, main, monte_carlo, parameters,
                              read_margins, reported_probability, residual, residuals)
@@ -200,6 +201,45 @@ class ParallelSearch(unittest.TestCase):
         print("search: a decision that never flips")
         with self.assertRaises(WaveError):
             search_all(lambda levels: ([1] * len(levels), levels), [Search(0.0, 1e-6, 0.05e-6, limit=20e-6)])
+
+
+class Headers(unittest.TestCase):
+
+    def write_header(self, folder, option):
+        path = os.path.join(folder, "header.spice")
+        with open(path, "w") as handle:
+            handle.write(f"* tt\n.param MC_MM_SWITCH=0\n{option}\n.temp 27\n")
+        return path
+
+    def option_line(self, path):
+        with open(path) as handle:
+            return next(line for line in handle if line.startswith(".option"))
+
+    def test_each_amplifier_draws_its_own_seed(self):
+        print("headers: amplifier 3 adds 3 to the seed, and 0 keeps it")
+        with tempfile.TemporaryDirectory() as folder:
+            header = self.write_header(folder, ".option seed=41 klu trtol=1")
+            third = mismatch_header(header, folder, instance=3)
+            first = mismatch_header(header, folder, instance=0)
+            self.assertEqual(self.option_line(third).split(), [".option", "seed=44", "klu", "trtol=1"])
+            self.assertEqual(self.option_line(first).split(), [".option", "seed=41", "klu", "trtol=1"])
+            self.assertNotEqual(third, first)
+            with open(third) as handle:
+                self.assertEqual(handle.read().splitlines()[-1], ".param MC_MM_SWITCH=1")
+
+    def test_noise_header_keeps_the_seed_and_drops_klu(self):
+        print("headers: the noise deck's header has no klu and the corner's seed")
+        with tempfile.TemporaryDirectory() as folder:
+            header = self.write_header(folder, ".option seed=41 klu trtol=1")
+            quiet = mismatch_header(header, folder, klu=False)
+            self.assertEqual(self.option_line(quiet).split(), [".option", "seed=41", "trtol=1"])
+
+    def test_header_without_seed_fails(self):
+        print("headers: a header without a seed cannot give each amplifier its own")
+        with tempfile.TemporaryDirectory() as folder:
+            header = self.write_header(folder, ".option klu trtol=1")
+            with self.assertRaises(SimulationError):
+                mismatch_header(header, folder, instance=2)
 
 
 if __name__ == "__main__":
