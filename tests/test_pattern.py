@@ -71,6 +71,14 @@ class AccessSequenceTest(unittest.TestCase):
             self.assertEqual(reads[index].data ^ reads[index - 1].data, 0xF)
         self.assertEqual({reads[index].data for index in slow}, {0x0, 0xF})
 
+    def test_reads_after_the_bias_limit(self):
+        print("every read of the access bench comes after the 200 ns bias start-up limit, and before calibration would end")
+        timed = pattern.schedule(pattern.access_accesses())
+        reads = [pattern.edge_ns(index) for index, access in timed if access.op == "read"]
+        self.assertGreater(min(reads), pattern.RAMP_NS + 200.0)
+        self.assertLess(timed[0][0], pattern.RESET_EDGES + pattern.CAL_EDGES)
+        self.assertEqual(pattern.schedule(pattern.macro_accesses())[0][0], pattern.RESET_EDGES + pattern.CAL_EDGES)
+
 
 class RecalSequenceTest(unittest.TestCase):
 

@@ -171,20 +171,27 @@ class AccessTest(unittest.TestCase):
 
     def test_trim_codes(self):
         print("the trim codes are read bit by bit, T4 first, once READY is high")
+        accesses = pattern.macro_accesses()
         for codes in [(0b00010, 0b10000, 0b01111, 0b11011), (0b11011, 0b01111, 0b10000, 0b00010)]:
-            table = core_table(self.accesses, codes=codes)
-            self.assertEqual(post.trim_codes(table), list(codes))
+            table = core_table(accesses, codes=codes)
+            self.assertEqual(post.trim_codes(table, accesses), list(codes))
+
+    def test_held_codes_before_ready(self):
+        print("the access bench's first access comes before any READY, so it reads the held code 0")
+        table = core_table(self.accesses)
+        self.assertEqual(post.trim_codes(table, self.accesses), [0, 0, 0, 0])
 
     def test_trim_bit_between_levels(self):
         print("a trim bit between logic levels, or missing, gives no code")
-        table = core_table(self.accesses)
+        accesses = pattern.macro_accesses()
+        table = core_table(accesses)
         table["v(t2_3)"] = table["v(t2_3)"] * 0 + 0.65
         with self.assertRaises(WaveError):
-            post.trim_codes(table)
-        table = core_table(self.accesses)
+            post.trim_codes(table, accesses)
+        table = core_table(accesses)
         del table["v(t0_0)"]
         with self.assertRaises(WaveError):
-            post.trim_codes(table)
+            post.trim_codes(table, accesses)
 
     def test_output_that_never_moves(self):
         print("an output stuck through a read gives no figure")
@@ -340,7 +347,7 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["t_access_ns"]), 6.0, delta=0.05)
-        self.assertIn("trim_code_1 = 16", result.stdout)
+        self.assertIn("trim_code_1 = 0", result.stdout)
 
     def test_prints_breakdown(self):
         print("the post command prints the read energy, its domains and the bias figures")

@@ -39,6 +39,11 @@ RECAL_SETTLE_CYCLES = 2
 RESET_ASSERT_NS = 3.0
 RESET_HOLD_CYCLES = 3
 
+# The access bench holds every trim code at 0 with CAL low from its own
+# sources, so its first access waits only for the bias, which settles within
+# 200 ns of the supply, not for calibration
+BIAS_EDGES = 9
+
 # Standby current is averaged over this window after the clock stops
 STANDBY_WINDOW_NS = (50.0, 150.0)
 
@@ -50,6 +55,19 @@ SEARCH_READS = 9
 # Inputs that the vector file drives, in its column order
 SIGNALS = ["CLK", "RST_N", "REQ", "CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
 OFFSET_SIGNALS = SIGNALS + ["SEARCH"]
+
+
+class Sequence(list):
+    """Accesses in order, and the rising edge that takes the first."""
+
+    def __init__(self, accesses, first=RESET_EDGES + CAL_EDGES):
+        super().__init__(accesses)
+        self.first = first
+
+
+def first_edge(accesses):
+    """Edge of the first access: after calibration unless the sequence says."""
+    return getattr(accesses, "first", RESET_EDGES + CAL_EDGES)
 
 
 @dataclass(frozen=True)
@@ -111,14 +129,14 @@ def access_accesses():
     column position 0), each read of it moving every output. The read of
     the near row only sets the outputs before the first measured read."""
     slow, near = 15, 14
-    return [
+    return Sequence([
         Access("write", slow, 0, 0xF),
         Access("write", near, 0, 0x0),
         Access("read", near, 0, 0x0),
         Access("read", slow, 0, 0xF),
         Access("write", slow, 0, 0x0),
         Access("read", slow, 0, 0x0),
-    ]
+    ], first=BIAS_EDGES)
 
 
 def standby_accesses():
@@ -179,8 +197,8 @@ SEQUENCES = {
 
 
 def schedule(accesses):
-    """Edge index of each access; accesses start once calibration is done."""
-    first = RESET_EDGES + CAL_EDGES
+    """Edge index of each access, from the sequence's first edge."""
+    first = first_edge(accesses)
     return [(first + index, access) for index, access in enumerate(accesses)]
 
 
@@ -224,7 +242,7 @@ def reset_window_ns(accesses):
 
 def last_edge(accesses):
     """Index of the edge that closes the last access."""
-    return RESET_EDGES + CAL_EDGES + len(accesses)
+    return first_edge(accesses) + len(accesses)
 
 
 def stop_ns(accesses):

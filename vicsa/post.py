@@ -99,9 +99,9 @@ def check_ready_in_time(table):
                         f"{first * 1e9:.2f} ns; the bench allows too few calibration edges")
 
 
-def trim_codes(table):
+def trim_codes(table, accesses):
     """The four trim codes just before the edge of the first access."""
-    moment = (pattern.edge_ns(pattern.RESET_EDGES + pattern.CAL_EDGES) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    moment = (pattern.edge_ns(pattern.first_edge(accesses)) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
     return codes_at(table, moment)
 
 
@@ -332,13 +332,16 @@ def report(bench, directory):
     """Print the figures of one bench run."""
     table = read_table(os.path.join(directory, TABLES.get(bench, f"{bench}.txt")))
     accesses = pattern.SEQUENCES[bench]()
-    check_ready_in_time(table)
+
+    # The access bench holds the codes from its own sources and has no READY
+    if bench != "access":
+        check_ready_in_time(table)
     if bench == "macro":
         read, wrong = count_bits(table, accesses)
         energy = read_energy(table, accesses)
         calibration, after_writes = strobe_bias(table, accesses)
         spread, shift = bias_figures(calibration, after_writes)
-        codes = trim_codes(table)
+        codes = trim_codes(table, accesses)
 
         # list every strobe behind the bias figures
         for label, strobes in [("calibration", calibration), ("read after write", after_writes)]:
@@ -356,7 +359,7 @@ def report(bench, directory):
         for k, code in enumerate(codes):
             print(f"trim_code_{k} = {code}")
     elif bench == "access":
-        codes = trim_codes(table)
+        codes = trim_codes(table, accesses)
         print(f"t_access_ns = {access_time(table, accesses, 15) * 1e9:.4f}")
         for k, code in enumerate(codes):
             print(f"trim_code_{k} = {code}")

@@ -86,3 +86,31 @@ xt0_0 s_t0_0 0 0 vdd_bench vdd_bench t0_0 sky130_fd_sc_hd__buf_1
 xready s_ready 0 0 vdd_bench vdd_bench ready sky130_fd_sc_hd__buf_1
 cready ready 0 5f
 .ends vicsa_logic_outputs
+
+* Hold CAL low and every trim bit at 0 through the kit buffers that carry
+* the logic's outputs, and load Q with the logic's input buffers
+.subckt vicsa_trim_hold q3 q2 q1 q0 cal t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
++ t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0 vdd_bench
+xinputs q3 q2 q1 q0 d_q3 d_q2 d_q1 d_q0 vdd_bench vicsa_logic_inputs
+xcal 0 0 0 vdd_bench vdd_bench cal sky130_fd_sc_hd__buf_1
+xt3_4 0 0 0 vdd_bench vdd_bench t3_4 sky130_fd_sc_hd__buf_1
+xt3_3 0 0 0 vdd_bench vdd_bench t3_3 sky130_fd_sc_hd__buf_1
+xt3_2 0 0 0 vdd_bench vdd_bench t3_2 sky130_fd_sc_hd__buf_1
+xt3_1 0 0 0 vdd_bench vdd_bench t3_1 sky130_fd_sc_hd__buf_1
+xt3_0 0 0 0 vdd_bench vdd_bench t3_0 sky130_fd_sc_hd__buf_1
+xt2_4 0 0 0 vdd_bench vdd_bench t2_4 sky130_fd_sc_hd__buf_1
+xt2_3 0 0 0 vdd_bench vdd_bench t2_3 sky130_fd_sc_hd__buf_1
+xt2_2 0 0 0 vdd_bench vdd_bench t2_2 sky130_fd_sc_hd__buf_1
+xt2_1 0 0 0 vdd_bench vdd_bench t2_1 sky130_fd_sc_hd__buf_1
+xt2_0 0 0 0 vdd_bench vdd_bench t2_0 sky130_fd_sc_hd__buf_1
+xt1_4 0 0 0 vdd_bench vdd_bench t1_4 sky130_fd_sc_hd__buf_1
+xt1_3 0 0 0 vdd_bench vdd_bench t1_3 sky130_fd_sc_hd__buf_1
+xt1_2 0 0 0 vdd_bench vdd_bench t1_2 sky130_fd_sc_hd__buf_1
+xt1_1 0 0 0 vdd_bench vdd_bench t1_1 sky130_fd_sc_hd__buf_1
+xt1_0 0 0 0 vdd_bench vdd_bench t1_0 sky130_fd_sc_hd__buf_1
+xt0_4 0 0 0 vdd_bench vdd_bench t0_4 sky130_fd_sc_hd__buf_1
+xt0_3 0 0 0 vdd_bench vdd_bench t0_3 sky130_fd_sc_hd__buf_1
+xt0_2 0 0 0 vdd_bench vdd_bench t0_2 sky130_fd_sc_hd__buf_1
+xt0_1 0 0 0 vdd_bench vdd_bench t0_1 sky130_fd_sc_hd__buf_1
+xt0_0 0 0 0 vdd_bench vdd_bench t0_0 sky130_fd_sc_hd__buf_1
+.ends vicsa_trim_hold
