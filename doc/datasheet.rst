@@ -120,7 +120,7 @@ nothing.
      - Value
      - Source
    * - Clock to Q, read, 1.3 V, 0 and 85 C
-     - 8.31 ns at most
+     - 8.09 ns at most
      - ``access`` bench in CI, ss, 0 C, extracted slice
    * - Clock to Q, read, typical, 1.8 V
      - see the access curve
@@ -193,12 +193,12 @@ extracted slice.
      - extracted slice
    * - Read access, clock to Q, 1.3 V, 0 and 85 C
      - at most 10 ns
-     - 4.90 to 8.05 ns
-     - access
+     - 4.88 to 8.09 ns
+     - access, trim held at code 0
      - extracted slice
    * - Residual offset after trim
      - at most 1 uA
-     - 0.0002 to 0.54 uA
+     - 0.0021 to 0.54 uA
      - sense, 16 samples a corner
      - extracted slice
    * - Residual offset in reads after calibration, 1.3 V, tt and ff at 85 C
@@ -211,14 +211,14 @@ extracted slice.
      - 0.005 to 5.61 uA, and 9.7 and 23.3 uA in one sample
      - sense
      - extracted slice
-   * - Trim step (LSB)
+   * - Trim step (LSB), 1.3 V
      - reported
-     - 0.29 to 0.71 uA, and 1.59 uA in one sample
-     - sense
-     - extracted slice
+     - 0.30 to 0.49 uA, each the mean of 12 amplifiers
+     - model's amplifier decks
+     - schematic
    * - Read margin sigma, tt, 1.3 V
      - reported
-     - 1.074 uA
+     - 1.066 uA
      - sense, 50 samples
      - extracted slice
    * - Read bit-error probability, 1.3 V
@@ -228,7 +228,7 @@ extracted slice.
      - model
    * - Read margin sigma, tt, 1.3 V
      - within 25% of the sense bench
-     - 0.494 uA (54% below, not met)
+     - 0.507 uA (52% below, not met)
      - model
      - model
    * - Read energy, tt, 1.8 V
@@ -272,12 +272,12 @@ extracted slice.
      - logic
      - Icarus
 
-The run was ``signoff run`` in CI on revision f2af21b. Read energy misses
+The run was ``signoff run`` in CI on revision d3652b8. Read energy misses
 its limit, and three recorded attempts show it out of reach in this
 architecture (see the Design notes, Read energy over the limit). The model
 no longer agrees with the sense bench's margin sigma. One mismatch sample's
 comparator resolves about when the strobe closes, so its output latch can
-miss a decision, which shows as the one large offset, LSB and margin above
+miss a decision, which shows as the one large offset and margin above
 (see the Design notes, Output latch missing late decisions). Standby is a
 goal only, because the bias stays on while the clock is stopped.
 

@@ -43,12 +43,56 @@ Convergence
    amplifier's code stayed the same.
 
 CPU budget
-   One trtol=1 run of each core bench set the budget: ``macro`` 16 to 18 CPU
-   minutes, ``access`` 5 to 6, ``standby`` about 4, a ``sense`` sample 30 to
-   40 s, ``sa_loop`` and ``startup`` under a minute, ``cell`` and ``snm`` a
-   few seconds. Simulated time was cut instead of accuracy: a 20 ns supply
-   ramp, the first clock edge at 30 ns, 64 accesses in the macro pattern and 6
-   in the access pattern. CI's CPU table gives the figures of each run.
+   One trtol=1 run of each core bench set the first budget: ``macro`` 16 to
+   18 CPU minutes, ``access`` 5 to 6, ``standby`` about 4, a ``sense`` sample
+   30 to 40 s, ``sa_loop`` and ``startup`` under a minute, ``cell`` and
+   ``snm`` a few seconds. Simulated time was cut instead of accuracy: a 20 ns
+   supply ramp, the first clock edge at 30 ns, 64 accesses in the macro
+   pattern and 6 in the access pattern. CI's CPU table gives the figures of
+   each run.
+
+CI over its 120-minute limit
+   ``.ci/run`` on a clean clone of revision f2af21b took 136 minutes on an
+   8-thread machine at 2 GHz, and CI's own run of revision fccf44a was
+   stopped at its 120-minute limit after ``signoff run`` had spent 6497 s
+   on the rows alone. Of that run's 790 CPU minutes, ``macro`` took 253,
+   ``sense`` 224, ``access`` 114, ``offset`` 99 and ``model`` 52, and the
+   planted faults 32 minutes more. Each core bench's ngspice holds about
+   2.3 GB, because the kit's models give every transistor its own copy of
+   each size bin, so runs that go at once share the memory bandwidth. The
+   model's run at tt took 16 minutes beside four macro runs.
+
+   Five changes, each with the accuracy of every figure kept:
+
+   * ``sense`` searches the trim step at full scale and the move under a
+     late strobe only in ``make sense-diagnostics``. They took 14 of a
+     sample's 37 reads and gate no row, and ``model`` prints each corner's
+     LSB in CI.
+   * ``model`` searches each of its 12 amplifiers in a deck of its own, with
+     the corner's seed plus the amplifier's number. Twelve in one deck took
+     17 s a read against 0.6 s for one alone, with about as many time
+     points, and the run at tt took 6.7 minutes instead of 16.
+   * ``access`` holds CAL low and every trim bit at 0 from kit buffers and
+     starts at the ninth edge, after the 200 ns bias start-up limit, instead
+     of after calibration, which took 390 of its 531 ns. The macro bench
+     reads after calibration at every corner. In the CI run of revision
+     d3652b8 the ten access times moved by -0.014 to +0.040 ns from those of
+     the f2af21b run, which calibrated first (8.05 to 8.09 ns at ss, 0 C).
+   * ``.ci/run`` backs ngspice's heap with huge pages
+     (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``). Over the first 200 ns of a
+     macro run, with four runs at once, the analysis took 261 s against 283
+     s, at the same 2339 time points.
+   * The slice's sign-off runs beside the macro's.
+
+   ``.ci/run`` on a clean clone of revision d3652b8 then took 98 minutes
+   (5906 s) here: the rows 5147 s (82.8 CPU minutes per core at best, with
+   ``macro`` 257, ``sense`` 155, ``offset`` 127, ``access`` 44 and
+   ``model`` 23) and the planted faults 674 s. The offset runs come last,
+   because signoff runs the benches in the order of the rows that read
+   them, and the locked rows come first, so the eight of them shared the
+   memory at the end and took 16 minutes each against 12 before. CI's own
+   machine spent 6497 s on the rows of fccf44a where this one's estimate
+   was about 6000 s, so the margin to the limit is about 13 minutes there.
 
 Sense amplifier and bias
 ------------------------
@@ -274,14 +318,13 @@ Residual over the limit in reads after calibration
    to 0.56 uA over four core samples (16 amplifiers) each at tt and at ff,
    85 C, both at 1.3 V, and the row residual_offset at 0.0002 to 0.54 uA
    over the 80 samples of the sense bench, against 0.016 to 0.82 uA before.
-   A first CI attempt, with 16 core samples a corner, was stopped after 74
-   minutes, before the offset bench had started, because the macro runs had
-   passed their 40-minute time-out and the model run at tt its 15-minute
-   one. On this machine the benches took about 2.4 times the CPU time of
-   the earlier CI runs. The row now takes four core samples, as many
-   amplifiers as the sense bench's rows, and the macro and model runs have
-   60 and 30 minutes. The offset bench then took 99 CPU minutes, and the
-   whole CI run 136 minutes.
+   The CI run of revision d3652b8 read 0.19 to 0.56 uA and 0.0021 to 0.54
+   uA. A first CI attempt, with 16 core samples a corner, was stopped after
+   74 minutes, before the offset bench had started, because the macro runs
+   had passed their 40-minute time-out and the model run at tt its
+   15-minute one. The row now takes four core samples, as many amplifiers
+   as the sense bench's rows, and the macro and model runs have 60 and 30
+   minutes (see CI over its 120-minute limit).
 
 Decision still moving after the strobe (open)
    ``make sense-diagnostics`` prints ``settle_ua``, the move of the decision
@@ -541,10 +584,15 @@ Output latch missing late decisions at sf, 0 C (open)
    The CI run of revision f2af21b read the same sample 12 at a margin of
    24.6 uA at tt and 1.3 V, against 17.1 to 20.1 uA in the other 49 samples,
    which raised the margin sigma from 0.694 to 1.074 uA and took the model's
-   agreement to 54%. The model's amplifier deck read the half unit at 1.02
-   to 1.48 LSB at sf_cold, against 0.22 to 0.90 LSB at the other corners.
-   Neither was traced to the comparator, but both fit a decision that
-   depends on how fast the comparator resolves.
+   agreement to 54%. The CI run of revision d3652b8, whose model draws a
+   new set of amplifiers, read 24.6 uA again, 1.066 uA with sample 12 and
+   0.681 uA without it, against the model's 0.507 uA (52%). The model's
+   amplifier deck read the half unit at 1.02 to 1.48 LSB at sf_cold in the
+   f2af21b run, and its mean half unit at 1.16 times its mean LSB in the
+   d3652b8 run, against 0.22 to 0.90 LSB and 0.32 to 0.53 times at the
+   other corners. Neither was traced
+   to the comparator, but both fit a decision that depends on how fast the
+   comparator resolves.
 
 Column select closing late with the real mux load (open)
    ``timing`` loads SEL_N with eight small pfets, a tenth of the gate area of

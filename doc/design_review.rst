@@ -81,9 +81,12 @@ A run named here is one that CI makes unless the row says otherwise.
      - minor
      - The core benches let the truncation error set the time step, the
        sense bench simulates one slice a sample with the timing chain's
-       edges replayed from sources and one read a transient, the longest
-       benches are listed first, and CPU time is logged for each bench.
-     - The CI log's time table for each bench.
+       edges replayed from sources and one read a transient, and CPU time
+       is logged for each bench. The sense bench's diagnostics run on
+       request, the model searches each amplifier in a deck of its own, the
+       access bench starts once the bias has settled, and ngspice's heap
+       uses huge pages.
+     - The CI log's time table for each bench and its wall time.
    * - R8
      - A sigma from 40 samples has an 11% standard error, so a correct model
        fails a 25% agreement 4% of the time.
@@ -284,8 +287,8 @@ A run named here is one that CI makes unless the row says otherwise.
      - The logic updates T on the falling edge, half a cycle before the
        read that tests the code, and registers that read's Q at the next
        falling edge (L1). The sense bench switches codes at that time.
-     - ``sense`` at every corner; ``macro`` and ``access`` with the logic
-       acting; the search test in ``make check``.
+     - ``sense`` at every corner; ``macro`` with the logic acting; the
+       search test in ``make check``.
    * - W5
      - The CI budgets did not survive ``trtol=1``: macro runs of over 20
        CPU minutes and access runs of about 10.

@@ -43,7 +43,7 @@ dummy read in every cycle.
 ## Results
 
 Each figure below was printed by the `signoff run` that CI made on a clean clone of revision
-f2af21b, whose circuits, logic and benches this revision keeps, and a range covers the
+d3652b8, whose circuits, logic and benches this revision keeps, and a range covers the
 corners, temperatures and mismatch samples of that run. The column "from" says whether the
 figure comes from the model, from a bench that simulated the extracted slice, or from
 schematics only. The run and its time are described under Getting started.
@@ -54,17 +54,17 @@ schematics only. The run and its time are described under Getting started.
 | Bits read wrong at 1.2 V (stretch) | 0 | 0 | macro, tt, 1.2 V | extracted slice |
 | Bits written and read back | at least 128 | 128 | macro | extracted slice |
 | Calibration cycles | at most 40 | 18 at every corner | macro | extracted slice |
-| Read access at 1.3 V | at most 10 ns | 4.90 to 8.05 ns | access, 0 and 85 C | extracted slice |
-| Residual offset after trim | at most 1 uA | 0.0002 to 0.54 uA | sense, 16 samples a corner | extracted slice |
+| Read access at 1.3 V | at most 10 ns | 4.88 to 8.09 ns | access, 0 and 85 C, trim held at code 0 | extracted slice |
+| Residual offset after trim | at most 1 uA | 0.0021 to 0.54 uA | sense, 16 samples a corner | extracted slice |
 | Residual in reads after calibration (project row) | at most 1 uA | 0.19 to 0.56 uA | offset, tt and ff at 85 C, 1.3 V, 4 core samples (16 amplifiers) a corner | extracted slice |
 | Offset before trim (reported) | | 0.005 to 5.61 uA, and 9.7 and 23.3 uA in sample 12 at ff_hot and sf_cold (see below) | sense | extracted slice |
-| Trim step (LSB), aimed at 0.3 to 0.8 uA | | 0.29 to 0.71 uA, and 1.59 uA in sample 12 at sf_cold (see below) | sense | extracted slice |
-| Margin sigma at 1.3 V (stretch) | | 1.074 uA, none missing | sense, tt, 50 samples | extracted slice |
+| Trim step (LSB) at 1.3 V, aimed at 0.3 to 0.8 uA | | 0.30 to 0.49 uA, each the mean of 12 amplifiers | model's amplifier decks | schematic |
+| Margin sigma at 1.3 V (stretch) | | 1.066 uA, none missing | sense, tt, 50 samples | extracted slice |
 | Read energy | at most 11 pJ | 13.8 pJ | macro, tt, 1.8 V | extracted slice |
 | Read bit-error probability at 1.3 V | at most 1e-6 | 3e-7 at every corner, the bound of 1e7 draws with none failing | model | model |
 | Model samples | at least 1e7 | 1e7 | model | model |
-| Model margin sigma at 1.3 V (stretch) | | 0.494 uA | model, tt | model |
-| Model against transistors, margin sigma | within 25% | 54% (not met) | goal model_agreement | model and extracted slice |
+| Model margin sigma at 1.3 V (stretch) | | 0.507 uA | model, tt | model |
+| Model against transistors, margin sigma | within 25% | 52% (not met) | goal model_agreement | model and extracted slice |
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 24.0 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
 | Clamp loop gain | at most 0.9 | 0.054 to 0.088 | sa_loop | schematic |
@@ -81,11 +81,11 @@ schematics only. The run and its time are described under Getting started.
 
 The read energy is over the limit and stands in `signoff/pending` with its three recorded
 attempts. The model's agreement with the sense bench is also listed there. One mismatch
-sample, sample 12, reads an offset before trim of 23.3 uA, an LSB of 1.59 uA and a margin of
-5.1 uA at sf, 0 C and a margin of 24.6 uA at tt, 1.3 V, because its comparator resolves
-about when the strobe closes and the output latch can miss the decision. That fault is open
-(review case T2). Without sample 12 the sense bench's margin sigma is 0.694 uA, still 29%
-from the model. The Design notes under `doc/` describe these and the other open items, the
+sample, sample 12, reads an offset before trim of 23.3 uA and a margin of 5.1 uA at sf, 0 C
+(and an LSB of 1.59 uA in the CI run of f2af21b, which still searched it) and a margin of
+24.6 uA at tt, 1.3 V, because its comparator resolves about when the strobe closes and the
+output latch can miss the decision. That fault is open (review case T2). Without sample 12
+the sense bench's margin sigma is 0.681 uA, still 34% from the model. The Design notes under `doc/` describe these and the other open items, the
 Design review lists the faults found in the plan with their fixes, and the user guide is
 `doc/datasheet.rst`.
 
@@ -117,15 +117,15 @@ off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. The la
 each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
 
-`.ci/run` on a clean clone of revision f2af21b took 136 minutes (8183 s) on an 8-thread
-machine at 2 GHz, 99 CPU minutes per core at best for the rows' runs and 32 minutes more for
-the planted faults, which is over CI's 120-minute limit. The CI runs of revision 80f53b0
-took 50 minutes, 36 CPU minutes per core at best. The benches that both
-revisions hold took about 2.4 times as much CPU time in the later run, and the offset bench
-adds 99 CPU minutes. That run ended SIGNOFF FAIL on the goal model_agreement, which now
-stands in `signoff/pending`, and SIGNOFF PASS for the slice.
+`.ci/run` on a clean clone of revision d3652b8 took 98 minutes (5906 s) on an 8-thread
+machine at 2 GHz: 86 minutes for the rows' runs (83 CPU minutes per core at best), 11 for the
+planted faults, and the slice's sign-off beside them. It ended SIGNOFF OPEN for the macro,
+with the read energy and the model's agreement in `signoff/pending`, and SIGNOFF PASS for the
+slice. CI's limit is 120 minutes. The Design notes (CI over its 120-minute limit) say what
+each bench costs and why CI's run of an earlier revision was stopped at that limit.
 
-Runs outside CI are make targets: `make layout` draws the slice, `make convergence` repeats
+Runs outside CI are make targets: `make layout` draws the slice, `make sense-diagnostics`
+adds the trim step and the late-strobe move to every sense sample, `make convergence` repeats
 `access` and `sense` with the tolerance and step ceiling halved, `make crossings` runs each
 block's shortest bench at the crossed corners of `benches/crossings.toml`, and `make
 residual-cross` reads the residual with codes found at the far ends of the temperature and
@@ -198,7 +198,7 @@ the search again.
 | Bench | Circuit and method | Prints |
 |---|---|---|
 | macro | core and logic from a 20 ns supply ramp with reset held, calibration, then a write of every row and column position, each followed by a read of the opposite value in the same column, then the complements | cal_cycles, bits_read, bits_wrong, read_energy_pj |
-| access | core and logic, calibration, then both values through the slowest cell | t_access_ns |
+| access | core with CAL low and every trim bit at 0 from the bench's buffers, accesses from the ninth edge once the bias has settled, both values through the slowest cell | t_access_ns |
 | sense | one slice with its group's idle legs and the bias; see below | offset_raw_ua, residual_ua, vbp_move_mv, trim_code, margin_ua, and with `make sense-diagnostics` lsb_ua, full_scale_ua, settle_ua |
 | offset | core and logic with every word line held low, calibration, then each amplifier's trip searched in reads of column 0, one decision a cycle; see below | residual_ua, trim codes |
 | cell | one cell through its mux leg, the real amplifier holding the data lines | iread_ua, idle_ratio, read_fraction, mux_drop_mv |
@@ -221,7 +221,7 @@ that starts from the operating point. The bench follows the calibration logic's 
 over the amplifier's decisions, switching each trial code at the falling edge as the logic
 does, then holds a code and brackets the current, drawn from one data line through an nfet
 mirror, at which the decision flips. The logic itself does not run in this bench; the macro,
-access, offset and standby benches run its SystemVerilog in co-simulation. The trim step at
+offset and standby benches run its SystemVerilog in co-simulation. The trim step at
 full scale (lsb_ua, full_scale_ua) and the move of the decision under a strobe 0.5 ns late
 (settle_ua) take about as many reads again as the rows' figures, so `make sense-diagnostics`
 searches them outside CI. The model prints each corner's LSB in CI.
@@ -236,9 +236,10 @@ approximation, 31.25 nA a step over 9 decisions. `vicsa/offset.py` takes the tri
 currents that the meters read at each strobe.
 
 The model (`model/vicsa_ber.py`) takes its parameters from its own simulations at the
-corner that signoff gives, on the sense bench's characterised edges. One deck holds 12
-mismatched amplifiers, each with its own bias, trim buffers, idle mux legs and injectors, and
-searches their raw offsets, full-scale trips and half-unit trips side by side. Another holds
+corner that signoff gives, on the sense bench's characterised edges. Each of 12 mismatched
+amplifiers, with its own bias, trim buffers, idle mux legs and injectors, is searched in a
+deck of its own for its raw offset, full-scale trip and half-unit trip, and draws its
+mismatch from the corner's seed plus its number. Another deck holds
 200 mismatched cells, each on a column cut to its read cell, with the data lines and word line
 replayed from a read of the first amplifier. A third finds the amplifier's input-referred
 noise from .noise (without KLU), with the word line off and on. Every deck simulates
