@@ -41,6 +41,17 @@ Convergence
    on revision f2af21b read two core samples at ff, 85 C and 1.3 V. The
    worst residual in reads moved by at most 0.0006 uA (0.31%), and every
    amplifier's code stayed the same.
+   ``make convergence CONVERGENCE_BENCHES="access model" JOBS=8`` on
+   revision bba83bb, with the access bench's trim held at code 0 and each
+   model amplifier in a deck of its own, ran both passes. The four access
+   times at tt and fs_hot moved by -0.001 to +0.009 ns. The model's margin
+   sigma moved from 0.5069 to 0.5072 uA at tt and from 0.4412 to 0.4414 uA
+   at fs_hot, the LSB by under 0.1%, the half unit by 0.002 and 0.006 uA
+   (under its search's 0.02 uA), and the error bound stayed 3e-7.
+   ``tools/convergence.py`` stopped at the model's logs, which state no
+   step_scale, so those figures were compared by reading the two passes'
+   logs; the halved pass's header and init set trtol=0.5 and step_scale
+   0.5.
 
 CPU budget
    One trtol=1 run of each core bench set the first budget: ``macro`` 16 to
