@@ -131,11 +131,17 @@ crossings: all
 CROSS_SAMPLES ?= 4
 CROSS_OUT ?= build/residual_cross
 
+# Run the sense bench at every corner with one of its on-request switches:
+# $(1) the switch, $(2) the output folder, $(3) the sample count
+define sense_on_request
+@mkdir -p $(2)
+$(1)=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+  --samples $(3) -j $(JOBS) --out $(2) | tee $(2).log
+@$(PYTHON) tools/sim_status.py $(2).log sense
+endef
+
 residual-cross: all
-	@mkdir -p $(CROSS_OUT)
-	VICSA_SENSE_CROSS=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
-	  --samples $(CROSS_SAMPLES) -j $(JOBS) --out $(CROSS_OUT) | tee $(CROSS_OUT).log
-	@$(PYTHON) tools/sim_status.py $(CROSS_OUT).log sense
+	$(call sense_on_request,VICSA_SENSE_CROSS,$(CROSS_OUT),$(CROSS_SAMPLES))
 
 # The trim step at full scale (lsb_ua, full_scale_ua) and the move of the
 # decision under a strobe 0.5 ns late (settle_ua), searched in every sense
@@ -145,10 +151,7 @@ DIAGNOSTICS_SAMPLES ?= 16
 DIAGNOSTICS_OUT ?= build/sense_diagnostics
 
 sense-diagnostics: all
-	@mkdir -p $(DIAGNOSTICS_OUT)
-	VICSA_SENSE_DIAGNOSTICS=1 signoff sim signoff/vicsa.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
-	  --samples $(DIAGNOSTICS_SAMPLES) -j $(JOBS) --out $(DIAGNOSTICS_OUT) | tee $(DIAGNOSTICS_OUT).log
-	@$(PYTHON) tools/sim_status.py $(DIAGNOSTICS_OUT).log sense
+	$(call sense_on_request,VICSA_SENSE_DIAGNOSTICS,$(DIAGNOSTICS_OUT),$(DIAGNOSTICS_SAMPLES))
 
 # Calibrate at one end of the supply range, write, step every supply to the
 # other end, request a new search and read the words back, at typical.
