@@ -184,6 +184,19 @@ Comparator reading back its last decision
    without a reset, tried later for speed, brought the same fault back: a
    code and its half unit then moved the trip the wrong way. The resets stay.
 
+Calibration after a short power-down (open)
+   Measured outside this project's runs on the shipped core at sf, 0 C and
+   1.3 V: after 2 us at 0 V and a 10 ns ramp, with RST_N released as the
+   supply returned, the residual after calibration reached the end of the
+   +-1.98 uA measuring range in one mismatch seed, and two amplifiers took
+   the wrong sign in another. VBN keeps about 0.3 V through the dip, so the
+   start-up device pulls its node down at once and the loop comes up slowly,
+   and VCG, lifted by its capacitor on the ramp, is still far above its
+   settled level at the first decision. The 8-cycle wait assumes a start
+   from a discharged circuit. No project bench reproduces it yet; the case
+   stands in ``signoff/pending`` and the datasheet says that calibration is
+   shown from a discharged supply.
+
 Bias start-up too slow with wide loads
    Loads of 128 um by 1.5 um and a MIM capacitor on VBP took the bias to 248
    to 297 ns (``signoff sim startup``), over the specification's 200 ns. The

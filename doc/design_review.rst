@@ -154,6 +154,9 @@ A run named here is one that CI makes unless the row says otherwise.
        (``startup``).
      - ``macro`` releases reset two cycles after its supply ramp ends (row
        calibration_cycles); the search test checks READY within 40 cycles.
+       No bench restarts after a short power-down, where the wait is too
+       short at sf, 0 C; that case is listed in ``signoff/pending``
+       (restart_residual).
    * - V1
      - With ``xtrtol=7`` and a 1 ns step ceiling the latch is integrated too
        coarsely. The access bench at fs, 85 C and 1.3 V read Q0 stuck at 0
