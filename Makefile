@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 COSIM := build/cosim/vicsa_cal_cosim.so
 OFFSET_COSIM := build/cosim/vicsa_offset_cosim.so
-VECTORS := $(foreach bench,macro access standby recal reset_write reset_read offset,build/bench/$(bench)_vectors.txt)
+VECTORS := $(foreach bench,macro access standby recal reset_write reset_read offset restart,build/bench/$(bench)_vectors.txt)
 
 .PHONY: all netlists cosim vectors check check-logic check-python sim convergence crossings residual-cross sense-diagnostics recalibrate reset-in-write staircase sweep flow clean
 

@@ -141,8 +141,8 @@ Calibration
 -----------
 
 Hold RST_N low until the supply is valid, then release it. Calibration is
-shown from a discharged supply. A calibration started after a short power-down
-(2 us at 0 V) fails at sf, 0 C, 1.3 V. The logic releases
+shown from a discharged supply and after 2 us at 0 V with 10 ns supply edges,
+with RST_N released 2 ns after the supply. The logic releases
 its own reset on the second falling edge after RST_N rises, waits 8 cycles for
 the amplifier bias, decides the sign of each amplifier's offset at code 0, and
 tries bits 3 to 0 in turn, keeping a bit where the decision does not flip. CAL
@@ -253,9 +253,19 @@ extracted slice.
      - schematic
    * - Bias start-up from a discharged supply
      - at most 200 ns
-     - 112 to 154 ns
+     - 95 to 132 ns
      - startup
      - schematic
+   * - Bias start-up after 2 us at 0 V
+     - at most 200 ns
+     - 82 to 131 ns
+     - bias_restart
+     - schematic
+   * - Residual after 2 us at 0 V and calibration, sf, 0 C, 1.3 V
+     - at most 1 uA
+     - 0.20 and 0.26 uA
+     - restart, 2 core samples
+     - extracted slice
    * - Standby current, ff, 85 C, 1.3 V
      - 500 nA aimed at
      - 87 uA (not met)
@@ -272,7 +282,10 @@ extracted slice.
      - logic
      - Icarus
 
-The run was ``signoff run`` in CI on revision d3652b8. Read energy misses
+The run was ``signoff run`` in CI on revision d3652b8. The three start-up and
+restart rows come from ``signoff sim`` runs of the revision that enlarged the
+start-up capacitor C1, which acts only while the bias starts (see the Design
+notes, Calibration after a short power-down). Read energy misses
 its limit, and three recorded attempts show it out of reach in this
 architecture (see the Design notes, Read energy over the limit). The model
 no longer agrees with the sense bench's margin sigma. One mismatch sample's

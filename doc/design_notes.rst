@@ -184,18 +184,35 @@ Comparator reading back its last decision
    without a reset, tried later for speed, brought the same fault back: a
    code and its half unit then moved the trip the wrong way. The resets stay.
 
-Calibration after a short power-down (open)
-   Measured outside this project's runs on the shipped core at sf, 0 C and
-   1.3 V: after 2 us at 0 V and a 10 ns ramp, with RST_N released as the
-   supply returned, the residual after calibration reached the end of the
-   +-1.98 uA measuring range in one mismatch seed, and two amplifiers took
-   the wrong sign in another. VBN keeps about 0.3 V through the dip, so the
-   start-up device pulls its node down at once and the loop comes up slowly,
-   and VCG, lifted by its capacitor on the ramp, is still far above its
-   settled level at the first decision. The 8-cycle wait assumes a start
-   from a discharged circuit. No project bench reproduces it yet; the case
-   stands in ``signoff/pending`` and the datasheet says that calibration is
-   shown from a discharged supply.
+Calibration after a short power-down
+   The core was taken from its operating point to 0 V for 2 us, with 10 ns
+   supply edges and RST_N released 2 ns after the supply returned. At sf,
+   0 C and 1.3 V the calibration that followed left residuals of 1.74 and
+   2.72 uA in reads (``signoff sim restart --corner sf_cold --samples 2`` on
+   revision d27cbc8, extracted slice). At the sign decision VCG stood 76 and
+   172 mV above its level in the last read. The bias with four amplifiers
+   and the same dip (``signoff sim bias_restart``, schematic) took 273 ns at
+   sf_cold for the load current to come within 5%, against 105 to 129 ns at
+   the other corners.
+
+   VBN keeps about 0.3 V through the dip (``vbn_held_v`` of
+   ``bias_restart``), because nothing discharges it below the diode's
+   threshold. The waveforms of the same circuit, from a bias-only run
+   outside the project's benches, show the rest. The ramp lifts VBN to
+   about 0.48 V, so MS3 discharged ST within about 60 ns, before MS1 had
+   pulled VBP down, and the loop climbed slowly from a few uA. VCG, lifted to
+   about 1 V by its capacitor to the supply, came down only through MNC at
+   that reduced current. From a discharged circuit VBN starts at 0 and MS3
+   stays off while ST does its work.
+
+   C1, which raises ST on a fast ramp, is now 10 by 10 um instead of 5 by
+   5 um. ST then holds MS1 on against MS3 until the loop carries its full
+   current, about 20 ns after the supply returns, and MNC brings VCG down
+   at that current. ``bias_restart`` now reads 82 to 131 ns at the five
+   corners and ``startup`` 95 to 132 ns. An nfet that pulled VCG to ground
+   while ST was high was tried first, in a bias-only run outside the
+   project's benches, and took 397 ns at sf_cold, because it held VCG low
+   only while ST decayed. It was not kept.
 
 Bias start-up too slow with wide loads
    Loads of 128 um by 1.5 um and a MIM capacitor on VBP took the bias to 248

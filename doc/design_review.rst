@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working cases by hand from the kit's model cards and Liberty tables. A second
-set of cases, S1 and S2, came from a later reading of the plan. The first cut
-was then reviewed on its netlists and CI run (V1 to V9), and the revised
-sense path on its rules (W1 to W5). Each row below gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it.
-A run named here is one that CI makes unless the row says otherwise.
+set of cases, S1 and S2, came from a later reading of the plan, and S3 from a
+restart after a short power-down. The first cut was then reviewed on its
+netlists and CI run (V1 to V9), and the revised sense path on its rules (W1 to
+W5). Each row below gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A run named here is one
+that CI makes unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +155,14 @@ A run named here is one that CI makes unless the row says otherwise.
        (``startup``).
      - ``macro`` releases reset two cycles after its supply ramp ends (row
        calibration_cycles); the search test checks READY within 40 cycles.
-       No bench restarts after a short power-down, where the wait is too
-       short at sf, 0 C; that case is listed in ``signoff/pending``
-       (restart_residual).
+       Rows restart_residual and restart_settle (``restart``) and
+       bias_restart cover a restart after 2 us at 0 V.
+   * - S3
+     - After 2 us at 0 V, VBN kept 0.3 V, MS3 released the start-up early,
+       and at sf, 0 C calibration left residuals of 1.74 and 2.72 uA.
+     - serious
+     - C1 enlarged to 10 by 10 um.
+     - Rows restart_residual, restart_settle, bias_restart.
    * - V1
      - With ``xtrtol=7`` and a 1 ns step ceiling the latch is integrated too
        coarsely. The access bench at fs, 85 C and 1.3 V read Q0 stuck at 0

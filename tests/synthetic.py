@@ -163,7 +163,7 @@ def search_levels(trip, bits=9, step=31.25e-9):
     return levels
 
 
-def offset_table(trips, supply=1.3, codes=(0b00010, 0b10000, 0b01111, 0b11011), gain=1.0, ready=True):
+def offset_table(trips, supply=1.3, codes=(0b00010, 0b10000, 0b01111, 0b11011), gain=1.0, ready=True, shift=0):
     """A table as the offset bench writes it.
 
     Amplifier k decides 1 where the current drawn from DL lies below
@@ -171,10 +171,11 @@ def offset_table(trips, supply=1.3, codes=(0b00010, 0b10000, 0b01111, 0b11011), 
     its read, times gain as the meters see it, from DL where positive and
     from DLB where negative, and Q follows 5 ns after the rising edge. T
     holds codes and CAL is low from READY on, which rises at the falling edge
-    before the first read unless ready is False.
+    before the first read unless ready is False. The search runs shift
+    periods later than the offset bench's.
     """
-    first, last = pattern.offset_window()
-    time = np.arange(0.0, pattern.offset_stop_ns() * 1e-9 + 1e-9, STEP)
+    first, last = pattern.offset_window(shift)
+    time = np.arange(0.0, pattern.offset_stop_ns(shift) * 1e-9 + 1e-9, STEP)
     table = {"time": time, "v(vdd_array)": np.full_like(time, supply)}
     clock = np.zeros_like(time)
     strobe = np.zeros_like(time)
@@ -204,4 +205,23 @@ def offset_table(trips, supply=1.3, codes=(0b00010, 0b10000, 0b01111, 0b11011), 
         table[f"i(v.xlogic.xinject_dl{k}.vmeter)"] = np.maximum(drawn, 0.0)
         table[f"i(v.xlogic.xinject_dlb{k}.vmeter)"] = np.maximum(-drawn, 0.0)
         table[f"v(q{k})"] = output
+    return table
+
+
+def restart_table(trips, settle_tau=40e-9, clamp_tau=100e-9, load=10e-6, **options):
+    """A table as the restart bench writes it: the offset bench's search
+    after a supply that is off from RESTART_FALL_NS and back as the restart
+    bench's. After the supply's return the load meter rises to load with
+    time constant settle_tau, VCG falls from 0.87 V to 0.37 V with clamp_tau,
+    and VBP rises from 0.7 V to 0.9 V with clamp_tau."""
+    table = offset_table(trips, shift=pattern.restart_shift(), **options)
+    time = table["time"]
+    fall, off, rise, back = (moment * 1e-9 for moment in pattern.restart_supply_ns())
+    supply = table["v(vdd_array)"][0]
+    table["v(vdd_array)"] = np.interp(time, [0.0, fall, off, rise, back, time[-1]],
+                                      [supply, supply, 0.0, 0.0, supply, supply])
+    since = np.maximum(time - back, 0.0)
+    table["i(vload_meter)"] = np.where(time > back, load * (1 - np.exp(-since / settle_tau)), 0.0)
+    table["v(xcore.vcg)"] = 0.37 + 0.5 * np.exp(-since / clamp_tau)
+    table["v(xcore.vbp)"] = 0.9 - 0.2 * np.exp(-since / clamp_tau)
     return table

@@ -97,6 +97,21 @@ class CoreDeckTest(unittest.TestCase):
         lines = [f"xcore.xgroup{k}.{side}" for k in (3, 2, 1, 0) for side in ("dl", "dlb")]
         self.assertEqual(logic[-9:], lines + ["vicsa_offset_logic"])
 
+    def test_restart_deck(self):
+        print("the restart decks take the supplies off and back where the pattern says, the core's with the offset bench's core")
+        deck = read("benches/restart.sp")
+        fall, off, rise, back = (f"{moment:g}n" for moment in pattern.restart_supply_ns())
+        supply = f"pwl(0 {{vdd}} {fall} {{vdd}} {off} 0 {rise} 0 {back} {{vdd}})"
+        for source in ("vbias vdd_bias", "vamp vdd_amp", "varray vdd_array", "vdecode vdd_decode", "vclock vdd_clock"):
+            self.assertIn(f"{source} 0 {supply}", deck)
+        self.assertIn("vbench vdd_bench 0 {vdd}", deck)
+        self.assertIn(f"vsupply vdd 0 {supply}", read("benches/bias_restart.sp"))
+        stops = re.findall(r"^tran \$&ceiling ([0-9.]+)n 0 \$&ceiling$", deck, re.M)
+        self.assertEqual([float(stop) for stop in stops], [pattern.offset_stop_ns(pattern.restart_shift())])
+        self.assertIn("$ROOT/build/bench/restart_vectors.txt", deck)
+        body = lambda text: text[text.index("xdrivers"):text.index("* Meter") if "* Meter" in text else text.index(".control")]
+        self.assertEqual(body(deck), body(read("benches/offset.sp")))
+
 
 class DeckRulesTest(unittest.TestCase):
 
@@ -151,7 +166,7 @@ class NumericsTest(unittest.TestCase):
 
     def test_core_decks_scale_their_ceiling(self):
         print("every transient of the core decks takes its ceiling from step_scale")
-        for bench in CORE_BENCHES + ["recal", "write", "offset"]:
+        for bench in CORE_BENCHES + ["recal", "write", "offset", "restart"]:
             deck = read(f"benches/{bench}.sp")
             lines = TRAN.findall(deck)
             self.assertTrue(lines, bench)

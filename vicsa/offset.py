@@ -59,15 +59,15 @@ def trip_point(reads):
     return (low + high) / 2
 
 
-def search_reads(table, k):
+def search_reads(table, k, shift=0):
     """(current at the strobe, decision) of amplifier k in each read of the
-    search."""
+    search, shift periods after the offset bench's."""
     time = column(table, "time")
     strobe = column(table, STROBE)
     output = column(table, f"v(q{k})")
     drawn = meter(table, k, "dl") - meter(table, k, "dlb")
     reads = []
-    first, last = pattern.offset_window()
+    first, last = pattern.offset_window(shift)
     for index in range(first, last + 1):
         edge = pattern.edge_ns(index) * 1e-9
         fall = edge + pattern.PERIOD_NS * 0.5e-9
@@ -82,10 +82,10 @@ def search_reads(table, k):
     return reads
 
 
-def check_ready(table):
+def check_ready(table, shift=0):
     """Fail unless READY is high and CAL low before the search."""
     time = column(table, "time")
-    moment = (pattern.edge_ns(pattern.offset_window()[0]) - 0.5) * 1e-9
+    moment = (pattern.edge_ns(pattern.offset_window(shift)[0]) - 0.5) * 1e-9
     supply = value_at(time, supply_level(table), moment)
     levels = {signal: logic_level(value_at(time, column(table, f"v({signal})"), moment), supply)
               for signal in ("cal", "ready")}
@@ -100,14 +100,14 @@ def worst(values):
     return max(abs(value) for value in values)
 
 
-def figures(table):
+def figures(table, shift=0, bench="offset"):
     """The worst residual of the four amplifiers, and their codes."""
-    check_ready(table)
-    codes = codes_at(table, (pattern.edge_ns(pattern.offset_window()[0]) - 0.5) * 1e-9)
+    check_ready(table, shift)
+    codes = codes_at(table, (pattern.edge_ns(pattern.offset_window(shift)[0]) - 0.5) * 1e-9)
     residuals = []
     for k in range(AMPLIFIERS):
-        residuals.append(trip_point(search_reads(table, k)))
-        print(f"offset: amplifier {k}, code {codes[k]:05b}, {residuals[k] * 1e6:+.3f} uA in reads",
+        residuals.append(trip_point(search_reads(table, k, shift)))
+        print(f"{bench}: amplifier {k}, code {codes[k]:05b}, {residuals[k] * 1e6:+.3f} uA in reads",
               file=sys.stderr)
     return {"residual_ua": worst(residuals) * 1e6}, codes
 

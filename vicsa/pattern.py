@@ -52,6 +52,21 @@ STANDBY_WINDOW_NS = (50.0, 150.0)
 # one more read at the level that they leave.
 SEARCH_READS = 9
 
+# The restart bench starts with the core on, takes every core supply to 0 V
+# and back in RESTART_EDGE_NS, holds it off for RESTART_OFF_NS, and releases
+# RST_N RESTART_RELEASE_NS after the supply is back. The clock runs on
+# throughout. The supply returns a whole number of periods later than the
+# offset bench's ramp ends, so calibration and the search follow as there.
+RESTART_FALL_NS = 20.0
+RESTART_EDGE_NS = 10.0
+RESTART_OFF_NS = 2000.0
+RESTART_RELEASE_NS = 2.0
+
+# The logic's first decision, the sign, is taken at the falling edge of the
+# cycle that follows the reset synchroniser's two edges and the bias wait
+SYNC_EDGES = 2
+BIAS_WAIT_EDGES = 8
+
 # Inputs that the vector file drives, in its column order
 SIGNALS = ["CLK", "RST_N", "REQ", "CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"]
 OFFSET_SIGNALS = SIGNALS + ["SEARCH"]
@@ -308,25 +323,58 @@ def event_lines(events, signals):
     return lines
 
 
-def offset_window():
+def restart_supply_ns():
+    """Moments at which the restart bench's supply starts to fall, reaches
+    0 V, starts to rise and is back."""
+    off = RESTART_FALL_NS + RESTART_EDGE_NS
+    rise = off + RESTART_OFF_NS
+    return RESTART_FALL_NS, off, rise, rise + RESTART_EDGE_NS
+
+
+def restart_shift():
+    """Clock periods by which the restart bench's calibration and search
+    follow the offset bench's."""
+    periods = (restart_supply_ns()[3] - RAMP_NS) / PERIOD_NS
+    if abs(periods - round(periods)) > 1e-9:
+        raise ValueError("the restart supply does not return a whole number of periods after the ramp")
+    return round(periods)
+
+
+def restart_release_ns():
+    """RST_N rises a little after the supply is back, before the falling edge
+    at which the offset bench's release is first sampled."""
+    release = restart_supply_ns()[3] + RESTART_RELEASE_NS
+    if not release < reset_release_ns() + PERIOD_NS * restart_shift() < edge_ns(restart_shift()) + PERIOD_NS / 2:
+        raise ValueError("the restart release is not sampled at the offset bench's shifted edge")
+    return release
+
+
+def sign_cycle(shift=0):
+    """Cycle whose falling edge takes the first calibration decision."""
+    return RESET_EDGES - 1 + SYNC_EDGES + BIAS_WAIT_EDGES + shift
+
+
+def offset_window(shift=0):
     """First and last rising edge of the offset bench's search reads, which
-    start with the first access after calibration."""
-    first = RESET_EDGES + CAL_EDGES
+    start with the first access after calibration, or as many periods later
+    as shift."""
+    first = RESET_EDGES + CAL_EDGES + shift
     return first, first + SEARCH_READS
 
 
-def offset_stop_ns():
+def offset_stop_ns(shift=0):
     """Simulated time of the offset bench: the last read's falling edge and
     a little more, for Q to be read there."""
-    return edge_ns(offset_window()[1]) + PERIOD_NS / 2 + STOP_AFTER_EDGE_NS
+    return edge_ns(offset_window(shift)[1]) + PERIOD_NS / 2 + STOP_AFTER_EDGE_NS
 
 
-def offset_vector_lines():
+def offset_vector_lines(shift=0, release_ns=None):
     """Rows of the offset bench's d_source file. The reads address row 0 and
     column 0. SEARCH is high at the falling edges at which the search
     instrument takes a decision, and falls after the last read, which
-    returns the instrument to zero current."""
-    first, last = offset_window()
+    returns the instrument to zero current. The restart bench runs the same
+    rows shift periods later, with its own release of RST_N."""
+    first, last = offset_window(shift)
     events = {}
 
     def put(time_ns, **change):
@@ -336,7 +384,7 @@ def offset_vector_lines():
     for index in range(last + 1):
         put(edge_ns(index), CLK=1)
         put(edge_ns(index) + PERIOD_NS / 2, CLK=0)
-    put(reset_release_ns(), RST_N=1)
+    put(reset_release_ns() if release_ns is None else release_ns, RST_N=1)
     put(edge_ns(first - 1) + SETTLE_NS, **levels(Access("read", 0, 0)))
     put(edge_ns(first) + SETTLE_NS, SEARCH=1)
     put(edge_ns(last) + SETTLE_NS, SEARCH=0, **levels(Access("idle")))
@@ -350,7 +398,7 @@ def expected_reads(accesses):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["offset"])
+    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["offset", "restart"])
     parser.add_argument("output")
     arguments = parser.parse_args()
     os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
@@ -358,6 +406,11 @@ def main():
         with open(arguments.output, "w") as handle:
             handle.write("\n".join(offset_vector_lines()) + "\n")
         print(f"{arguments.output}: one trip search, stop at {offset_stop_ns():.0f} ns")
+        return
+    if arguments.sequence == "restart":
+        with open(arguments.output, "w") as handle:
+            handle.write("\n".join(offset_vector_lines(restart_shift(), restart_release_ns())) + "\n")
+        print(f"{arguments.output}: one trip search after a restart, stop at {offset_stop_ns(restart_shift()):.0f} ns")
         return
     accesses = SEQUENCES[arguments.sequence]()
     with open(arguments.output, "w") as handle:

@@ -30,7 +30,9 @@ T {Start-up} -400 380 0 0 0.3 0.3 {}
 T {pulls VBP down while ST is high} 40 540 0 0 0.15 0.15 {}
 T {weak pull-up of ST, about 0.1 uA} 340 540 0 0 0.15 0.15 {}
 T {releases ST once VBN carries current} 640 540 0 0 0.15 0.15 {}
-T {raises ST with a fast supply ramp} 940 540 0 0 0.15 0.15 {}
+T {raises ST with a fast supply ramp, and is
+large enough that ST outlasts MS3 when VBN still
+holds about 0.3 V from a short power-down} 940 540 0 0 0.15 0.15 {}
 T {Trim cascode bias} -400 780 0 0 0.3 0.3 {}
 T {sets S, the trim units' summing node, 0.2 to
 0.4 V under the supply, a current of the reference
@@ -224,7 +226,7 @@ C {devices/lab_pin.sym} 620 470 0 1 {name=l41 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l46 sig_type=std_logic lab=ST}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MTD

@@ -43,10 +43,13 @@ dummy read in every cycle.
 ## Results
 
 Each figure below was printed by the `signoff run` that CI made on a clean clone of revision
-d3652b8, whose circuits, logic and benches this revision keeps, and a range covers the
-corners, temperatures and mismatch samples of that run. The column "from" says whether the
-figure comes from the model, from a bench that simulated the extracted slice, or from
-schematics only. The run and its time are described under Getting started.
+d3652b8, and a range covers the corners, temperatures and mismatch samples of that run. This
+revision keeps its circuits, logic and benches except the bias's start-up capacitor C1,
+which acts only while the bias starts. The start-up and restart rows therefore come from
+`signoff sim` runs of this revision, named in the Design notes under Calibration after a
+short power-down. The column "from" says whether the figure comes from the model, from a
+bench that simulated the extracted slice, or from schematics only. The run and its time are
+described under Getting started.
 
 | Figure | Limit | Result | Bench and conditions | From |
 |---|---|---|---|---|
@@ -68,7 +71,10 @@ schematics only. The run and its time are described under Getting started.
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 24.0 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
 | Clamp loop gain | at most 0.9 | 0.054 to 0.088 | sa_loop | schematic |
-| Bias start-up from a discharged supply | at most 200 ns | 112 to 154 ns | startup | schematic |
+| Bias start-up from a discharged supply | at most 200 ns | 95 to 132 ns | startup | schematic |
+| Bias start-up after 2 us at 0 V (project row) | at most 200 ns | 82 to 131 ns | bias_restart | schematic |
+| Residual after 2 us at 0 V and calibration (project row) | at most 1 uA | 0.20 and 0.26 uA | restart, sf, 0 C, 1.3 V, 2 core samples | extracted slice |
+| Load current settled after 2 us at 0 V, read once a cycle (project row) | at most 200 ns | 129 ns | restart, as above | extracted slice |
 | Windows in order and within CLK high (project row) | 1 | 1 at 1.3 and 1.95 V | timing | schematic |
 | Standby current, ff, 85 C, 1.3 V | at most 500 nA (stretch) | 87 uA | standby | extracted slice |
 | Logic against the model | 0 failures, at least 100 cases | 0 failures in 260 calibrations | logic | Icarus |
@@ -139,8 +145,8 @@ flow into `build/flow`. The user guide is `doc/datasheet.rst`.
 
 ## Operation
 
-Hold RST_N low until the supply is valid. Calibration is shown from a discharged supply. A
-calibration started after a short power-down (2 us at 0 V) fails at sf, 0 C, 1.3 V. The logic
+Hold RST_N low until the supply is valid. Calibration is shown from a discharged supply and
+after 2 us at 0 V with 10 ns supply edges, with RST_N released 2 ns after the supply. The logic
 releases its reset on the second falling clock edge after RST_N rises and starts calibration
 there. It first waits 8 cycles for the
 amplifier bias, then decides the sign of each amplifier's offset at code 0 and tries bits 3
@@ -205,6 +211,8 @@ the search again.
 | snm | one cell's read butterfly with the bitlines at the supply | read_snm_mv |
 | sa_loop | one amplifier while sensing, clamp loop broken at a gate, AC | loop_gain, v_dl and each device's margin above saturation |
 | startup | vicsa_bias with the four amplifiers' load gates, 10 ns and 100 us ramps | settle_ns |
+| bias_restart | the same circuit on from its operating point, 2 us at 0 V, back in 10 ns | settle_ns, vcg_settle_ns, vbn_held_v |
+| restart | as offset, but the core starts on, its supplies are at 0 V for 2 us with 10 ns edges while the clock runs, and RST_N rises 2 ns after they return | residual_ua, trim codes, VBP and VCG at the sign decision, settle_ns |
 | standby | core with the clock stopped after calibration | idd_na |
 | timing | timing chain, decoders and their loads | each window's edges, window_order |
 | model | the read-error model; see below | ber, samples, margin_sigma_ua and its parameters |
@@ -233,7 +241,10 @@ and a search instrument (`benches/cosim/vicsa_trip_search.sv`) shares the logic'
 co-simulation. After READY, at each falling edge the instrument takes each amplifier's
 decision and moves a current drawn through an nfet mirror from DL or DLB by successive
 approximation, 31.25 nA a step over 9 decisions. `vicsa/offset.py` takes the trip from the
-currents that the meters read at each strobe.
+currents that the meters read at each strobe. The restart bench runs the same search 101
+cycles later, after the power-down, and `vicsa/restart.py` also reads VBP and VCG at the strobe
+of the sign decision against their values in the last read, and the current of a 1 um slice
+of one load, biased from VBP, just before each rising edge.
 
 The model (`model/vicsa_ber.py`) takes its parameters from its own simulations at the
 corner that signoff gives, on the sense bench's characterised edges. Each of 12 mismatched
