@@ -214,6 +214,22 @@ Calibration after a short power-down
    project's benches, and took 397 ns at sf_cold, because it held VCG low
    only while ST decayed. It was not kept.
 
+   After the change, ``signoff sim restart --corner sf_cold --samples 2``
+   read residuals of 0.20 and 0.26 uA and VCG within 1.0 mV of its level in
+   the last read at the sign decision, and the loads' current settled 129
+   ns after the supply in both samples (extracted slice). With trtol and the
+   step ceiling halved (``-D trtol=0.5 -D step_scale=0.5``, compared by
+   ``tools/convergence.py``) the residuals moved by at most 0.0003 uA, the
+   codes and the settling not at all, and VCG's distance from its last level
+   by 0.23 mV. Halved the same way, ``bias_restart`` moved by at most
+   0.03 ns. Its ``vcg_settle_ns``, the time for VCG to come within 1 mV of
+   its final level with SEN held on, reads 169 to 309 ns (250 to 400 ns
+   before), so at tt, ff_hot and fs_hot VCG is still more than 1 mV from its
+   final level at the first calibration strobe, about 213 ns after the supply.
+   Only sf_cold is run in the core after a restart. With the planted
+   load_length_slip fault applied to a copy, ``signoff sim startup`` still
+   read 382 to 572 ns at the five corners.
+
 Bias start-up too slow with wide loads
    Loads of 128 um by 1.5 um and a MIM capacitor on VBP took the bias to 248
    to 297 ns (``signoff sim startup``), over the specification's 200 ns. The
