@@ -120,7 +120,7 @@ nothing.
      - Value
      - Source
    * - Clock to Q, read, 1.3 V, 0 and 85 C
-     - 8.09 ns at most
+     - 8.07 ns at most
      - ``access`` bench in CI, ss, 0 C, extracted slice
    * - Clock to Q, read, typical, 1.8 V
      - see the access curve
@@ -193,7 +193,7 @@ extracted slice.
      - extracted slice
    * - Read access, clock to Q, 1.3 V, 0 and 85 C
      - at most 10 ns
-     - 4.88 to 8.09 ns
+     - 4.88 to 8.07 ns
      - access, trim held at code 0
      - extracted slice
    * - Residual offset after trim
@@ -282,17 +282,14 @@ extracted slice.
      - logic
      - Icarus
 
-The run was ``signoff run`` in CI on revision d3652b8. The three start-up and
-restart rows come from ``signoff sim`` runs of the revision that enlarged the
-start-up capacitor C1, which acts only while the bias starts (see the Design
-notes, Calibration after a short power-down). Read energy misses
-its limit, and three recorded attempts show it out of reach in this
-architecture (see the Design notes, Read energy over the limit). The model
-no longer agrees with the sense bench's margin sigma. One mismatch sample's
-comparator resolves about when the strobe closes, so its output latch can
-miss a decision, which shows as the one large offset and margin above
-(see the Design notes, Output latch missing late decisions). Standby is a
-goal only, because the bias stays on while the clock is stopped.
+The run was ``signoff run`` in ``.ci/run`` on a clean clone of revision
+2ca2f7c. Read energy misses its limit, and three recorded attempts show it out
+of reach in this architecture (see the Design notes, Read energy over the
+limit). The model no longer agrees with the sense bench's margin sigma. One
+mismatch sample's comparator resolves about when the strobe closes, so its
+output latch can miss a decision, which shows as the one large offset and
+margin above (see the Design notes, Output latch missing late decisions).
+Standby is a goal only, because the bias stays on while the clock is stopped.
 
 Curves
 ------

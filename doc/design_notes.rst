@@ -105,6 +105,17 @@ CI over its 120-minute limit
    machine spent 6497 s on the rows of fccf44a where this one's estimate
    was about 6000 s, so the margin to the limit is about 13 minutes there.
 
+   The restart benches of revision 2ca2f7c added 2723 CPU seconds
+   (``restart``, two runs) and 561 (``bias_restart``, five runs), and
+   ``.ci/run`` on a clean clone took 7101 s here, with two other simulations
+   on the machine for its first 12 minutes: 6134 s for the rows and 851 s
+   for the planted faults. The two restart runs start with the eight offset
+   runs, after every locked row's runs, so three offset runs waited for a
+   free core. That is 2 minutes under the limit on this machine. CI's own
+   machine ran the d3652b8 code in 5266 s against 5906 s here, which would
+   put this revision near 105 minutes there, an estimate, not a
+   measurement.
+
 Sense amplifier and bias
 ------------------------
 

@@ -42,14 +42,11 @@ dummy read in every cycle.
 
 ## Results
 
-Each figure below was printed by the `signoff run` that CI made on a clean clone of revision
-d3652b8, and a range covers the corners, temperatures and mismatch samples of that run. This
-revision keeps its circuits, logic and benches except the bias's start-up capacitor C1,
-which acts only while the bias starts. The start-up and restart rows therefore come from
-`signoff sim` runs of this revision, named in the Design notes under Calibration after a
-short power-down. The column "from" says whether the figure comes from the model, from a
-bench that simulated the extracted slice, or from schematics only. The run and its time are
-described under Getting started.
+Each figure below was printed by the `signoff run` of `.ci/run` on a clean clone of revision
+2ca2f7c, and a range covers the corners, temperatures and mismatch samples of that run. The
+column "from" says whether the figure comes from the model, from a bench that simulated the
+extracted slice, or from schematics only. The run and its time are described under Getting
+started.
 
 | Figure | Limit | Result | Bench and conditions | From |
 |---|---|---|---|---|
@@ -57,7 +54,7 @@ described under Getting started.
 | Bits read wrong at 1.2 V (stretch) | 0 | 0 | macro, tt, 1.2 V | extracted slice |
 | Bits written and read back | at least 128 | 128 | macro | extracted slice |
 | Calibration cycles | at most 40 | 18 at every corner | macro | extracted slice |
-| Read access at 1.3 V | at most 10 ns | 4.88 to 8.09 ns | access, 0 and 85 C, trim held at code 0 | extracted slice |
+| Read access at 1.3 V | at most 10 ns | 4.88 to 8.07 ns | access, 0 and 85 C, trim held at code 0 | extracted slice |
 | Residual offset after trim | at most 1 uA | 0.0021 to 0.54 uA | sense, 16 samples a corner | extracted slice |
 | Residual in reads after calibration (project row) | at most 1 uA | 0.19 to 0.56 uA | offset, tt and ff at 85 C, 1.3 V, 4 core samples (16 amplifiers) a corner | extracted slice |
 | Offset before trim (reported) | | 0.005 to 5.61 uA, and 9.7 and 23.3 uA in sample 12 at ff_hot and sf_cold (see below) | sense | extracted slice |
@@ -123,12 +120,13 @@ off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. The la
 each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
 
-`.ci/run` on a clean clone of revision d3652b8 took 98 minutes (5906 s) on an 8-thread
-machine at 2 GHz: 86 minutes for the rows' runs (83 CPU minutes per core at best), 11 for the
-planted faults, and the slice's sign-off beside them. It ended SIGNOFF OPEN for the macro,
-with the read energy and the model's agreement in `signoff/pending`, and SIGNOFF PASS for the
-slice. CI's limit is 120 minutes. The Design notes (CI over its 120-minute limit) say what
-each bench costs and why CI's run of an earlier revision was stopped at that limit.
+`.ci/run` on a clean clone of revision 2ca2f7c took 118 minutes (7101 s) on an 8-thread
+machine at 2 GHz: 102 minutes for the rows' runs (94 CPU minutes per core at best), 14 for
+the planted faults, and the slice's sign-off beside them. Two other simulations shared the
+machine for its first 12 minutes. It ended SIGNOFF OPEN for the macro, with the read energy
+and the model's agreement in `signoff/pending`, and SIGNOFF PASS for the slice. CI's limit
+is 120 minutes. The Design notes (CI over its 120-minute limit) say what each bench costs
+and why CI's run of an earlier revision was stopped at that limit.
 
 Runs outside CI are make targets: `make layout` draws the slice, `make sense-diagnostics`
 adds the trim step and the late-strobe move to every sense sample, `make convergence` repeats
