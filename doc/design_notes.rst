@@ -200,7 +200,7 @@ Calibration after a short power-down
    supply edges and RST_N released 2 ns after the supply returned. At sf,
    0 C and 1.3 V the calibration that followed left residuals of 1.74 and
    2.72 uA in reads (``signoff sim restart --corner sf_cold --samples 2`` on
-   revision d27cbc8, extracted slice). At the sign decision VCG stood 76 and
+   the circuit of revision d27cbc8, extracted slice). At the sign decision VCG stood 76 and
    172 mV above its level in the last read. The bias with four amplifiers
    and the same dip (``signoff sim bias_restart``, schematic) took 273 ns at
    sf_cold for the load current to come within 5%, against 105 to 129 ns at
