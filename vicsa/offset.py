@@ -112,20 +112,26 @@ def figures(table, shift=0, bench="offset"):
     return {"residual_ua": worst(residuals) * 1e6}, codes
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def report(argv, description, table, bench, found_in):
+    """Read a bench's table from its run folder and print its figures and
+    trim codes, or say why it could not."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
-        found, codes = figures(read_table(os.path.join(arguments.dir, TABLE)))
+        found, codes = found_in(read_table(os.path.join(arguments.dir, table)))
     except (WaveError, ValueError) as error:
-        print(f"offset: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     for k, code in enumerate(codes):
         print(f"trim_code_{k} = {code}")
     return 0
+
+
+def main(argv=None):
+    return report(argv, __doc__.splitlines()[0], TABLE, "offset", figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Figures of the restart bench: the residual offset after a short
 power-down, and the bias as the first calibration decision sees it."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -10,7 +8,7 @@ import numpy as np
 from vicsa import offset, pattern
 from vicsa.measure import first_crossing, value_at
 from vicsa.post import BIAS, STROBE, supply_level
-from vicsa.waves import WaveError, column, read_table
+from vicsa.waves import WaveError, column
 
 TABLE = "restart.txt"
 CLAMP = "v(xcore.vcg)"
@@ -80,19 +78,7 @@ def figures(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    arguments = parser.parse_args(argv)
-    try:
-        found, codes = figures(read_table(os.path.join(arguments.dir, TABLE)))
-    except (WaveError, ValueError) as error:
-        print(f"restart: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
-    for k, code in enumerate(codes):
-        print(f"trim_code_{k} = {code}")
-    return 0
+    return offset.report(argv, __doc__.splitlines()[0], TABLE, "restart", figures)
 
 
 if __name__ == "__main__":
