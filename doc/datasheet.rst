@@ -208,7 +208,7 @@ extracted slice.
      - extracted slice
    * - Offset before trim
      - reported
-     - 0.005 to 5.61 uA, and 9.7 and 23.3 uA in one sample
+     - 0.005 to 5.61 uA, and 9.7 and 23.3 uA in one sample whose comparator decided late
      - sense
      - extracted slice
    * - Trim step (LSB), 1.3 V
@@ -216,9 +216,9 @@ extracted slice.
      - 0.30 to 0.49 uA, each the mean of 12 amplifiers
      - model's amplifier decks
      - schematic
-   * - Read margin sigma, tt, 1.3 V
+   * - Read margin sigma, tt, 1.3 V (s)
      - reported
-     - 1.066 uA
+     - 0.720 uA
      - sense, 50 samples
      - extracted slice
    * - Read bit-error probability, 1.3 V
@@ -226,11 +226,16 @@ extracted slice.
      - below 3e-7 at every corner (no failure in 1e7 draws)
      - model
      - model
-   * - Read margin sigma, tt, 1.3 V
+   * - Read margin sigma, tt, 1.3 V (s)
      - within 25% of the sense bench
-     - 0.507 uA (52% below, not met)
+     - 0.704 uA (2.3% below)
      - model
      - model
+   * - Time left in the strobe window after the comparator decides, 1 uA from a trip (s)
+     - at least 0.5 ns
+     - -1.57 ns at sf, 0 C, -2.78 ns at tt, 0.04 ns at ff, 85 C (not met), 0.91 ns at ss, 0 C, 1.17 ns at fs, 85 C
+     - sense, 16 samples a corner
+     - extracted slice
    * - Read energy, tt, 1.8 V
      - at most 11 pJ
      - 13.8 pJ (not met)
@@ -283,12 +288,18 @@ extracted slice.
      - Icarus
 
 The run was ``signoff run`` in ``.ci/run`` on a clean clone of revision
-2ca2f7c. Read energy misses its limit, and three recorded attempts show it out
-of reach in this architecture (see the Design notes, Read energy over the
-limit). The model no longer agrees with the sense bench's margin sigma. One
-mismatch sample's comparator resolves about when the strobe closes, so its
-output latch can miss a decision, which shows as the one large offset and
-margin above (see the Design notes, Output latch missing late decisions).
+2ca2f7c. The rows marked (s) come from ``signoff sim`` runs of the sense and
+model benches on the next revision, whose SEN, strobe and word line stay on
+two to four taps longer. Read energy misses its limit, and three recorded
+attempts show it out of reach in this architecture (see the Design notes, Read
+energy over the limit). The comparator's time in the strobe window misses its
+row at sf, 0 C, at tt and at ff, 85 C. In reads at a trip, where both data
+lines carry a cell's current, its inputs sit low and it decides up to 2.3 ns
+after the strobe at sf, 0 C, and at 1.8 and 1.95 V the window is only 1.2 and
+0.96 ns long. In three samples at tt and 1.8 V a read of a stored 1 returned
+0 at 1 uA from its trip. Reads with the whole cell current as input are far
+from that case (see the Design notes, Comparator deciding after the window
+closes).
 Standby is a goal only, because the bias stays on while the clock is stopped.
 
 Curves

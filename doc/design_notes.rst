@@ -322,7 +322,7 @@ Least bit lost where bit 1 is clear
    At fs_hot code 10001 tripped 1.23 uA on the wrong side of code 0, so the
    ladders of the two signs lie about 1.4 uA apart there and the staircase
    is not monotonic across the sign (open). At code 0 no unit feeds the trim
-   node. In the probe of Output latch missing late decisions, at sf and
+   node. In the probe of Comparator deciding after the window closes, at sf and
    0 C, the trim node was still 0.13 V below its X node at the strobe at
    code 0, which points at the trim node's own charge. That was not tested
    at fs_hot. The sense bench's residuals at fs_hot stayed at 0.39 uA or
@@ -626,41 +626,91 @@ Strobe window cut short by a slow strobe edge
    inputs until it is reset.
 
    Sample 12 of the same runs still read an offset before trim of 23 uA
-   and an LSB of 1.6 uA at sf, 0 C, for the reason given in Output latch
-   missing late decisions.
+   and an LSB of 1.6 uA at sf, 0 C, for the reason given in Comparator
+   deciding after the window closes.
 
-Output latch missing late decisions at sf, 0 C (open)
+Comparator deciding after the window closes (open)
    ``signoff sim sense --corner sf_cold --samples 16`` on the extracted
    slice read sample 12 at an offset before trim of 23.3 uA, an LSB of
    1.59 uA and a margin of 5.1 uA, where sample 11 read 1.4, 0.46 and
-   17.9 uA, and a residual of 0.22 uA. A copy of the bench's session that
-   saved the amplifier's nodes showed why. At 1.3 V the comparator's
-   outputs split only about 2.0 ns after the strobe rises, and the strobe
-   and SEN fall 2.05 ns after it, so the set input of the output latch
-   is at 0.35 V when the comparator is reset and its pulse ends soon
-   after. With the X nodes 4.5 mV apart (code 01110) the latch was set,
-   but with them 83 mV apart on the same side (code 0, 19 uA drawn from DLB)
-   it was not, and Q kept its old value. The decision then follows how
-   fast the comparator resolves more than the sign of its input, which
-   the search reads as a large offset and LSB. The strobe's kick pulls
-   the X nodes from 0.60 to 0.54 V, which leaves the lvt input pair
-   little overdrive at sf and 0 C. A strobe window longer than the
-   comparator's resolution with margin, or a faster comparator, is the
-   fix. Neither is in this revision. The residual row holds in all 16
-   samples, and no run has yet shown a read returning the old value.
+   17.9 uA. At tt and 1.3 V the CI runs of f2af21b and d3652b8 read the
+   same sample's margin at 24.6 uA against 17.1 to 20.1 uA in the other 49
+   samples, which took the margin sigma to 1.066 uA. A copy of the bench's
+   session that saved the amplifier's nodes showed the comparator's outputs
+   parting about 2.0 ns after the strobe rose, as the strobe and SEN fell,
+   so the output latch was not set and Q kept its old value.
 
-   The CI run of revision f2af21b read the same sample 12 at a margin of
-   24.6 uA at tt and 1.3 V, against 17.1 to 20.1 uA in the other 49 samples,
-   which raised the margin sigma from 0.694 to 1.074 uA and took the model's
-   agreement to 54%. The CI run of revision d3652b8, whose model draws a
-   new set of amplifiers, read 24.6 uA again, 1.066 uA with sample 12 and
-   0.681 uA without it, against the model's 0.507 uA (52%). The model's
-   amplifier deck read the half unit at 1.02 to 1.48 LSB at sf_cold in the
-   f2af21b run, and its mean half unit at 1.16 times its mean LSB in the
-   d3652b8 run, against 0.22 to 0.90 LSB and 0.32 to 0.53 times at the
-   other corners. Neither was traced
-   to the comparator, but both fit a decision that depends on how fast the
-   comparator resolves.
+   The sense bench now times the comparator in reads 1 uA either side of
+   the residual's trip and of the margin's trip. It prints the time from
+   the strobe's rise until the comparator's outputs stand half the supply
+   apart (``resolve_ns``), the time until the strobe or SEN falls
+   (``resolve_window_ns``) and the least difference of the two
+   (``resolve_margin_ns``), and the row resolve_margin asks for 0.5 ns at
+   the five corners. On the circuit of c0148dc it read -2.00 to 0.71 ns
+   at sf, 0 C, 14 of 16 samples under 0.5 ns. In sample 10 a read of a
+   stored 1, 1 uA below its trip, returned 0, and the outputs of the read
+   1 uA above never stood apart within 4 ns.
+
+   Single reads of samples 11 and 12 with the comparator's nodes saved
+   (outside the benches) show the cause. In a calibration read no current
+   is drawn, the X nodes sit at 0.60 to 0.65 V and the comparator decides
+   in 0.9 to 1.5 ns (1.9 ns in sample 12). At the trip of a read of a
+   stored 1 both data lines carry a cell's current, the cell's on DLB and
+   the injector's on DL. At sf and 0 C that leaves each diode about a
+   third of its idle current (see Load under 1.5 times the cell current),
+   so the X nodes sit at 0.51 to 0.57 V, and the strobe's edge takes them
+   60 mV lower as TAIL falls from 0.43 V under the input pair. The input
+   pair is then in weak inversion, PL falls at about 0.6 V/ns, and the
+   outputs parted 1.5 to 2.3 ns after the strobe. The word line closed
+   1.1 to 1.6 ns after the strobe, while the comparator was still deciding,
+   and from then on the injector alone pulled on DL, which turned slow
+   decisions towards 0. At 1.8 and 1.95 V the taps are faster, so the
+   window shrinks to 1.0 and 0.8 ns, while the comparator, whose inputs sit
+   at the same X level, needs 0.7 to 0.9 ns even in calibration reads.
+
+   SEN, the column select and the strobe now close at the eleventh tap
+   (the ninth before), the word line at the ninth (the fifth) and precharge
+   at the thirteenth (the eleventh). With the word line at the eleventh tap
+   it fell after precharge returned, and window_order read 0 at every
+   corner. ``signoff sim timing`` then read window_order 1 at every corner
+   at 1.3 and 1.95 V, with precharge back 9.30 ns after the clock edge at
+   ss, 0 C and 1.3 V (8.78 ns before). ``signoff sim sense`` with 16
+   samples read the window at 2.36 to 2.50 ns at sf, 0 C and
+   ``resolve_margin_ns`` at -1.57 to 1.14 ns there (9 samples under
+   0.5 ns), 0.91 to 2.05 ns at ss, 0 C, 1.17 to 1.57 ns at fs, 85 C,
+   -2.78 to 0.59 ns at tt and 1.8 V and 0.04 to 0.27 ns at ff, 85 C and
+   1.95 V. With the old windows, 8 samples at tt and ff_hot read 0.14 to
+   0.38 and 0.04 to 0.14 ns. At tt and 1.3 V the 50 samples of the margin
+   sigma row read sample 12's margin at 20.10 uA and the sigma at 0.720 uA.
+   With the word line on through the decision, three of 16 samples at tt
+   and 1.8 V read a stored 1 near its trip with outputs that fell together
+   and never stood apart within 4 ns, and Q took the wrong value. The
+   margin search at 1.8 and 1.95 V, which no row reads, then returns 24 to
+   109 uA, where it returned 20.5 to 40.5 uA in 8 samples before.
+
+   Three attempts at the comparator itself did not go in. Each edited the
+   extracted slice's device lines for samples 11 and 12 at sf, 0 C and ran
+   the sense bench's measurement on them, with the windows above. Input
+   pairs of 16 by 0.25 um and 8 by 0.25 um, a tail of 8 um, cross-coupled
+   nfets of 6 um, no precharge of PL and PR, and a pfet input pair left the
+   slower sample at 1.6 to 2.5 ns. The pfet pair decided reads at the trip
+   in 1.0 to 1.4 ns but calibration reads in 1.9 to 2.5 ns, since X sits
+   higher there, and the 8 um pair put sample 12's raw offset beyond the
+   trim range. Capacitors of 4 to 8 fF from SAE onto each X node, to cancel
+   the kick, and nfets of 3 and 4 um by 1 um used as such capacitors moved
+   the decision by up to 0.3 ns. Diodes of half the width, and of half the
+   width and twice the length, raise X by about 25 and 45 mV. With 6 fF
+   capacitors they brought 14 and 15 of 16 samples over 0.5 ns, but
+   sample 12 stayed at 0.09 and 0.02 ns and the residual rose to 0.88 and
+   1.12 uA (sample 2, where the sign bit alone moved the trip by 1.5 uA,
+   which was not traced).
+
+   The comparator's speed follows the X level, which falls with the read
+   current at sf and 0 C, and the window shortens with the supply. The
+   row stays open in ``signoff/pending``. Closing the windows on the
+   comparators' own decision, with a tap as the time-out, or an input
+   stage whose speed does not depend on the X level, is what the runs
+   point to.
 
 Column select closing late with the real mux load (open)
    ``timing`` loads SEL_N with eight small pfets, a tenth of the gate area of
@@ -795,6 +845,39 @@ Cells and amplifiers cut to what the budget allows
    sense bench's convergence run was not repeated after the trim trunks
    were spaced; on the slice before it the residuals moved by at most
    0.018 uA, against the 0.18 uA left under the limit now.
+
+Read offset moving with the cell current
+   The CI run of d3652b8 read the model's margin sigma at 0.507 uA against
+   the sense bench's 1.066 uA, and 0.681 uA without sample 12, whose
+   comparator decided late (see Comparator deciding after the window
+   closes). The model took the cell current and the residual found in
+   calibration reads as independent, and those two parts alone agreed with
+   the transistors. What it left out shows in the margin's own read: at the
+   trip of a read of a stored 1 both data lines carry a cell's current,
+   while a calibration read draws none. In 16 samples at tt and 1.3 V, a
+   copy of the sense bench's session (outside the benches) searched the
+   residual's trip with the code found, and again with 18 uA drawn from
+   both data lines. The trip moved by a mean of +0.15 uA with a sigma of
+   0.55 uA, three times the residual's 0.16 uA, and the move correlated
+   with the sample's margin at 0.63.
+
+   Each of the model's 12 amplifier decks now follows the calibration
+   logic's search to its code, then searches its residual with that code
+   and CAL low, as in a read, once as before and once with the nominal cell
+   current (18 uA below 1.5 V, 30 uA above) drawn from both data lines. Every
+   draw of the model adds a shift with the mean and sigma of the difference
+   to its residual in reads. ``signoff sim model --corner tt --at vdd=1.3``
+   read the shift at -0.084 uA with a sigma of 0.488 uA, and the margin
+   sigma at 0.704 uA, against 0.720 uA over the sense bench's 50 samples
+   on the same revision, 2.3% apart. With trtol and the step ceiling halved
+   the two read 0.706 and 0.705 uA. The error bound stayed at 3e-7.
+
+   The first cut searched the shift at code 0 with CAL high. There the
+   loaded offsets came out about 0.7 times the raw ones, the shift's sigma
+   0.741 uA and the margin sigma 0.898 uA, 24.6% over the sense bench and
+   27.7% over it with both halved. Twice the amplifiers (24) gave 0.747 and
+   0.899 uA, so the count was not the cause. A read runs with the logic's
+   code and CAL low, which the first cut left out.
 
 Noise is an estimate
    ngspice's devices are silent in a transient and it has no periodic noise

@@ -340,10 +340,9 @@ that CI makes unless the row says otherwise.
      - Units summed through a cascode, idle ones to a cascoded dump.
      - Row residual_in_reads.
    * - T2
-     - At sf, 0 C, 1.3 V one sense sample's comparator split 2.0 ns after
-       the strobe, which closes at 2.05 ns, and the output latch kept the
-       old Q.
+     - At sf, 0 C the comparator decided up to 2.3 ns after the strobe at
+       a read's trip, in a 2.0 ns window.
      - serious
-     - Open. A strobe window longer than the comparator's resolution, or a
-       faster comparator, would fix it.
-     - No row covers it. ``sense`` at sf_cold shows it as offset and LSB.
+     - Window two taps longer, word line kept on. Open at sf_cold, tt and
+       ff_hot.
+     - Row resolve_margin, pending.

@@ -40,10 +40,11 @@ xsquare2 STROBE_N STROBE VDD VSS vicsa_inv
 * Close the windows after the strobe
 * Every window closes from a tap behind STROBE on the same chain, so a later
 * strobe can never fall outside the word line, SEN or the precharge window.
-* The word line stays on for five taps after the strobe. SEN and the column
-* stay on for nine, as long as the strobe, because the comparator must see
-* its inputs until it resolves: the drawn slice takes 0.95 ns from the strobe
-* to OUT at tt and 1.8 V and 2.2 ns at ss, 0 C and 1.3 V.
+* SEN, the column and the strobe stay on for eleven taps, because the
+* comparator must see its inputs until it resolves. At sf, 0 C and 1.3 V,
+* with a cell's current on both data lines, it takes up to 2.3 ns. The word
+* line stays on for nine taps, so the cell still draws while the comparator
+* decides and the word line is down before precharge returns at thirteen.
 xdly1 STROBE TAP1 VDD VSS vicsa_dly
 xdly2 TAP1 TAP2 VDD VSS vicsa_dly
 xdly3 TAP2 TAP3 VDD VSS vicsa_dly
@@ -55,20 +56,22 @@ xdly8 TAP7 TAP8 VDD VSS vicsa_dly
 xdly9 TAP8 TAP9 VDD VSS vicsa_dly
 xdly10 TAP9 TAP10 VDD VSS vicsa_dly
 xdly11 TAP10 TAP11 VDD VSS vicsa_dly
+xdly12 TAP11 TAP12 VDD VSS vicsa_dly
+xdly13 TAP12 TAP13 VDD VSS vicsa_dly
 
 * Release precharge straight from CLK
-xpre CLK ACTIVE TAP11 PRE VDD VSS vicsa_nand3
+xpre CLK ACTIVE TAP13 PRE VDD VSS vicsa_nand3
 xpre_d PRE PRE_N VDD VSS vicsa_wldrv
 
 * Enable the amplifiers in every active cycle
 * Writes run the amplifiers too, with their columns deselected, so every cycle
 * draws the same current from VBP.
-xsen START TAP9 SEN_N VDD VSS vicsa_nand2
+xsen START TAP11 SEN_N VDD VSS vicsa_nand2
 xsen_d SEN_N SEN VDD VSS vicsa_wldrv
 
 * Select the column in reads and calibration
 * RDEN only reaches four select gates, so a plain inverter drives it.
-xrden START READ TAP9 RDEN_N VDD VSS vicsa_nand3
+xrden START READ TAP11 RDEN_N VDD VSS vicsa_nand3
 xrden_d RDEN_N RDEN VDD VSS vicsa_inv
 
 * Enable word lines and writes
@@ -79,14 +82,14 @@ xrden_d RDEN_N RDEN VDD VSS vicsa_inv
 xstart_row START_N START_ROW VDD VSS vicsa_inv
 xlate1 START_ROW WRITE LATE_N VDD VSS vicsa_nand2
 xlate2 LATE_N LATE VDD VSS vicsa_inv
-xwlen START_ROW ROWOK TAP5 WLEN_N VDD VSS vicsa_nand3
+xwlen START_ROW ROWOK TAP9 WLEN_N VDD VSS vicsa_nand3
 xwlen_d WLEN_N WLEN VDD VSS vicsa_wldrv
 xwrp LATE WRITE TAP5 WRP_N VDD VSS vicsa_nand3
 * WRP only reaches four write-enable gates, so a plain inverter drives it.
 xwrp_d WRP_N WRP VDD VSS vicsa_inv
 
 * Strobe the amplifiers
-xsae STROBE READ TAP9 SAE_N VDD VSS vicsa_nand3
+xsae STROBE READ TAP11 SAE_N VDD VSS vicsa_nand3
 xsae_d SAE_N SAE VDD VSS vicsa_wldrv
 
 .ends vicsa_timing

@@ -186,6 +186,79 @@ class EdgesTest(unittest.TestCase):
             sense.control_edges(time, value, 1.8, 0, 10e-9, 20e-9)
 
 
+def comparator_waves(split_at, strobe_falls, enable_falls, supply=1.3, winner="left"):
+    """Times from the strobe's rise, every 5 ps: both outputs precharged
+    high, one falling linearly from split_at - 0.5 ns to reach the supply's
+    half at split_at, and the strobe and SEN falling at their own times."""
+    time = np.arange(-1e-9, 5e-9, 5e-12)
+    falling = np.clip(supply - (time - (split_at - 0.5e-9)) / 0.5e-9 * supply / 2, 0, supply)
+    steady = np.full_like(time, supply)
+    left, right = (falling, steady) if winner == "left" else (steady, falling)
+    strobe = np.where(time < strobe_falls, supply, 0.0) * (time > 0)
+    enable = np.where(time < enable_falls, supply, 0.0)
+    return time, left, right, strobe, enable
+
+
+class ResolveTest(unittest.TestCase):
+
+    def test_known_split_and_window(self):
+        print("a split at 1.2 ns in a 2.0 ns window is read back")
+        decided, closed = sense.resolve_times(*comparator_waves(1.2e-9, 2.0e-9, 2.1e-9), 1.3, 4e-9)
+        self.assertAlmostEqual(decided, 1.2e-9, delta=0.01e-9)
+        self.assertAlmostEqual(closed, 2.0e-9, delta=0.01e-9)
+
+    def test_either_side_wins(self):
+        print("the split is the same whichever output falls")
+        for winner in ("left", "right"):
+            decided, _ = sense.resolve_times(*comparator_waves(0.8e-9, 2.0e-9, 2.0e-9, winner=winner), 1.3, 4e-9)
+            self.assertAlmostEqual(decided, 0.8e-9, delta=0.01e-9)
+
+    def test_first_of_strobe_and_enable(self):
+        print("the window ends at whichever of the strobe and SEN falls first, in both orders")
+        for strobe_falls, enable_falls in ((1.6e-9, 2.4e-9), (2.4e-9, 1.6e-9)):
+            _, closed = sense.resolve_times(*comparator_waves(1.0e-9, strobe_falls, enable_falls), 1.3, 4e-9)
+            self.assertAlmostEqual(closed, 1.6e-9, delta=0.01e-9)
+
+    def test_half_the_supply(self):
+        print("outputs 0.4 of the supply apart have not decided, so the stop is the bound")
+        time, left, right, strobe, enable = comparator_waves(1.0e-9, 2.0e-9, 2.0e-9)
+        left = np.maximum(left, 1.3 * 0.6)
+        decided, _ = sense.resolve_times(time, left, right, strobe, enable, 1.3, 4e-9)
+        self.assertEqual(decided, 4e-9)
+
+    def test_no_falling_edge_fails(self):
+        print("a strobe and SEN that never fall fail")
+        time, left, right, strobe, enable = comparator_waves(1.0e-9, 9e-9, 9e-9)
+        with self.assertRaises(WaveError):
+            sense.resolve_times(time, left, right, strobe, enable, 1.3, 4e-9)
+
+
+class StubBench:
+    """Reads with set decision times: each read's current picks its times."""
+
+    def __init__(self, times):
+        self.times = times
+        self.resolve = None
+        self.levels = []
+
+    def read(self, mode, edges, code, level):
+        self.levels.append(level)
+        self.resolve = self.times[level > 0]
+        return (0 if level > 0 else 1), level
+
+
+class ResolveMarginTest(unittest.TestCase):
+
+    def test_worst_side_in_both_orders(self):
+        print("the read with less time left is taken, whichever side it is on")
+        for above, below in (((1.9e-9, 2.0e-9), (1.0e-9, 2.0e-9)), ((1.0e-9, 2.0e-9), (1.9e-9, 2.0e-9))):
+            bench = StubBench({True: above, False: below})
+            spare, decided, closed = sense.resolve_margin(bench, sense.RESIDUAL, {}, 0, 0.5e-6)
+            self.assertAlmostEqual(spare, 0.1e-9)
+            self.assertAlmostEqual(decided, 1.9e-9)
+            self.assertEqual(sorted(bench.levels), [-0.5e-6, 1.5e-6])
+
+
 class CrossTest(unittest.TestCase):
 
     def test_far_end(self):

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from dataclasses import dataclass, replace
 
+import numpy as np
+
 from vicsa.measure import crossings, first_crossing, logic_level, value_at
 from vicsa.pipe import Session, SimulationError, has_error
 from vicsa.waves import WaveError, column, read_table
@@ -33,6 +35,9 @@ CODE_RAMP = 100e-12
 # Time after the strobe at which Q is read. The logic samples Q at the
 # falling edge, 6 ns or more after the strobe at every corner.
 SAMPLE_AFTER = 4e-9
+
+# Distance from the trip of the reads that time the comparator
+RESOLVE_INPUT = 1e-6
 
 # Step ceiling of every transient, times the configuration's step_scale. At
 # 200 ps the trip point moved by up to 0.08 uA with the time of the read in
@@ -258,6 +263,26 @@ def strobe_after_sen(edges, delay):
     return moved
 
 
+def resolve_times(time, left, right, strobe, enable, supply, stop):
+    """How long the comparator takes to decide, and how long it may take.
+
+    The decision is taken when the comparator's two outputs first stand
+    half the supply apart after the strobe rises, as the output latch's set
+    inputs then switch. The window ends where the strobe or SEN falls,
+    whichever is first, after the strobe rises. Both are times after the
+    strobe's 50% rise. Outputs that never part before stop give the span to
+    stop as a bound that the decision took longer than."""
+    split = np.abs(np.asarray(left) - np.asarray(right))
+    ends = []
+    for value in (strobe, enable):
+        ends += [moment for moment in crossings(time, value, supply / 2, -1) if moment > 0]
+    if not ends:
+        raise WaveError("neither the strobe nor SEN falls after the strobe rises")
+    parted = [moment for moment in crossings(time, split, supply / 2, +1) if moment > 0]
+    decided = parted[0] if parted else stop
+    return decided, min(ends)
+
+
 def sample_time(edges, edge):
     """When Q is read: a fixed time after the strobe rises."""
     if edges["sae"].start is None:
@@ -279,6 +304,7 @@ class Bench:
         self.code = 0
         self.step_scale = 1.0
         self.vbp_move = None
+        self.resolve = None
         self.temperature = header_temperature(header)
         self.own = (self.temperature, supply)
 
@@ -317,6 +343,11 @@ class Bench:
                 if line.lower().split()[:2] == [".subckt", "vicsa_slice"]:
                     return SLICE_LEVELS
         return ()
+
+    def probe(self, net):
+        """A net of the amplifier in the slice, by its name in the netlist
+        from signoff: flat in the extraction, hierarchical in the schematic."""
+        return f"xslice0.xamp_{net}" if self.drawn_levels() else f"xslice0.xamp.{net}"
 
     def parameters(self):
         return [f".param period={PERIOD} first_edge={FIRST_EDGE}"]
@@ -469,7 +500,8 @@ class Bench:
                          f"{SWITCH_TIME + CODE_RAMP:.6e} {new:.6g} ]")
         self.command(f"alter iref0 dc = {max(level, 0.0):.6e}")
         self.command(f"alter irefb0 dc = {max(-level, 0.0):.6e}")
-        saves = ["v(q0)", "v(sae)", "v(sen)", "v(vbp)", "i(v.xinject0.vmeter)", "i(v.xinjectb0.vmeter)"]
+        saves = ["v(q0)", "v(sae)", "v(sen)", "v(vbp)", "i(v.xinject0.vmeter)", "i(v.xinjectb0.vmeter)",
+                 f"v({self.probe('al')})", f"v({self.probe('ar')})"]
         stop = sample_time(access, edge)
         ceiling = CEILING * self.step_scale
         self.command("delete all")
@@ -495,6 +527,9 @@ class Bench:
             - value_at(time, column(table, "i(v.xinjectb0.vmeter)"), strobe)
         vbp = column(table, "v(vbp)")
         self.vbp_move = value_at(time, vbp, strobe) - value_at(time, vbp, max(enable - 0.1e-9, time[0]))
+        self.resolve = resolve_times(time - strobe, column(table, f"v({self.probe('al')})"),
+                                     column(table, f"v({self.probe('ar')})"), column(table, "v(sae)"),
+                                     column(table, "v(sen)"), self.supply, stop - strobe)
         return logic_level(value_at(time, column(table, "v(q0)"), min(stop, time[-1])), self.supply), current
 
     def decider(self, mode, edges, code):
@@ -528,6 +563,22 @@ def search(bench, mode, edges, code, guess):
     """The trip current of one mode, searched from guess."""
     step, resolution = SEARCHES[mode.name]
     return bracket_search(bench.decider(mode, edges, code), guess, step, resolution, SEARCH_LIMIT)
+
+
+def resolve_margin(bench, mode, edges, code, trip):
+    """Reads RESOLVE_INPUT either side of a trip: the least time left in the
+    strobe and SEN window after the comparator decided, and that read's
+    decision time and window, all in seconds."""
+    worst_read = None
+    for step in (RESOLVE_INPUT, -RESOLVE_INPUT):
+        decision, _ = bench.read(mode, edges, code, trip + step)
+        decided, closed = bench.resolve
+        expected = 0 if step > 0 else 1
+        print(f"{mode.name}: {step * 1e6:+.1f} uA from the trip, decided {decided * 1e9:.3f} ns after the strobe, "
+              f"window {closed * 1e9:.3f} ns, Q {decision} where {expected} is right", file=sys.stderr)
+        if worst_read is None or closed - decided < worst_read[0]:
+            worst_read = (closed - decided, decided, closed)
+    return worst_read
 
 
 def nominal(values, supply):
@@ -575,6 +626,7 @@ def measure(bench, strobe_shift=None, cross=False, diagnostics=False):
             late = search(bench, LATE, edges, code, residual)
             figures["settle_ua"] = abs(late - residual) * 1e6
         figures["trim_code"] = code
+        timed = [resolve_margin(bench, RESIDUAL, edges, code, residual)]
 
         # Residual with codes found at the far end of the temperature range,
         # then of the supply range, read back at the corner's own condition.
@@ -598,9 +650,15 @@ def measure(bench, strobe_shift=None, cross=False, diagnostics=False):
 
         # Print the other figures even where the read of a cell never flips
         try:
-            figures["margin_ua"] = search(bench, MARGIN, edges, code, nominal(NOMINAL_CELL, bench.supply) + residual) * 1e6
+            margin = search(bench, MARGIN, edges, code, nominal(NOMINAL_CELL, bench.supply) + residual)
+            figures["margin_ua"] = margin * 1e6
+            timed.append(resolve_margin(bench, MARGIN, edges, code, margin))
         except WaveError as error:
             print(f"sense: no margin_ua, {error}", file=sys.stderr)
+        spare, decided, closed = min(timed)
+        figures["resolve_ns"] = decided * 1e9
+        figures["resolve_window_ns"] = closed * 1e9
+        figures["resolve_margin_ns"] = spare * 1e9
     finally:
         bench.stop()
     return figures
