@@ -238,7 +238,7 @@ extracted slice.
      - extracted slice
    * - Read energy, tt, 1.8 V
      - at most 11 pJ
-     - 13.8 pJ (not met)
+     - 13.8 pJ, 14.2 pJ in the (s) runs (not met)
      - macro
      - extracted slice
    * - Cell read current, 1.3 V

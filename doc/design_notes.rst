@@ -674,7 +674,9 @@ Comparator deciding after the window closes (open)
    it fell after precharge returned, and window_order read 0 at every
    corner. ``signoff sim timing`` then read window_order 1 at every corner
    at 1.3 and 1.95 V, with precharge back 9.30 ns after the clock edge at
-   ss, 0 C and 1.3 V (8.78 ns before). ``signoff sim sense`` with 16
+   ss, 0 C and 1.3 V (8.78 ns before), and ``signoff sim macro`` at tt
+   read every bit right and the read energy at 14.2 pJ (13.8 pJ in the CI
+   run of 2ca2f7c). ``signoff sim sense`` with 16
    samples read the window at 2.36 to 2.50 ns at sf, 0 C and
    ``resolve_margin_ns`` at -1.57 to 1.14 ns there (9 samples under
    0.5 ns), 0.91 to 2.05 ns at ss, 0 C, 1.17 to 1.57 ns at fs, 85 C,

@@ -62,7 +62,7 @@ started.
 | Offset before trim (reported) | | 0.005 to 5.61 uA, and 9.7 and 23.3 uA in sample 12 at ff_hot and sf_cold, whose comparator decided late (0.005 to 5.61 uA over every sample of the runs marked (s)) | sense | extracted slice |
 | Trim step (LSB) at 1.3 V, aimed at 0.3 to 0.8 uA | | 0.30 to 0.49 uA, each the mean of 12 amplifiers | model's amplifier decks | schematic |
 | Margin sigma at 1.3 V (stretch) (s) | | 0.720 uA, none missing | sense, tt, 50 samples | extracted slice |
-| Read energy | at most 11 pJ | 13.8 pJ | macro, tt, 1.8 V | extracted slice |
+| Read energy | at most 11 pJ | 13.8 pJ, and 14.2 pJ in a `signoff sim macro` run of this revision (s) | macro, tt, 1.8 V | extracted slice |
 | Read bit-error probability at 1.3 V | at most 1e-6 | 3e-7 at every corner, the bound of 1e7 draws with none failing | model | model |
 | Model samples | at least 1e7 | 1e7 | model | model |
 | Model margin sigma at 1.3 V (stretch) (s) | | 0.704 uA | model, tt | model |
