@@ -226,9 +226,9 @@ extracted slice.
      - below 3e-7 at every corner (no failure in 1e7 draws)
      - model
      - model
-   * - Read margin sigma, tt, 1.3 V (s)
+   * - Read margin sigma, tt, 1.3 V
      - within 25% of the sense bench
-     - 0.704 uA (2.3% below)
+     - 0.507 uA (52% below the CI run's sense bench, 30% below the (s) run, not met)
      - model
      - model
    * - Time left in the strobe window after the comparator decides, 1 uA from a trip (s)

@@ -662,7 +662,7 @@ Comparator deciding after the window closes (open)
    60 mV lower as TAIL falls from 0.43 V under the input pair. The input
    pair is then in weak inversion, PL falls at about 0.6 V/ns, and the
    outputs parted 1.5 to 2.3 ns after the strobe. The word line closed
-   1.1 to 1.6 ns after the strobe, while the comparator was still deciding,
+   about 1.6 ns after the strobe, while the comparator was still deciding,
    and from then on the injector alone pulled on DL, which turned slow
    decisions towards 0. At 1.8 and 1.95 V the taps are faster, so the
    window shrinks to 1.0 and 0.8 ns, while the comparator, whose inputs sit
@@ -691,16 +691,17 @@ Comparator deciding after the window closes (open)
    109 uA, where it returned 20.5 to 40.5 uA in 8 samples before.
 
    Three attempts at the comparator itself did not go in. Each edited the
-   extracted slice's device lines for samples 11 and 12 at sf, 0 C and ran
-   the sense bench's measurement on them, with the windows above. Input
+   extracted slice's device lines for samples 11 and 12 at sf, 0 C (all 16
+   for the diodes) and ran the sense bench's measurement on them, with the
+   windows above. Input
    pairs of 16 by 0.25 um and 8 by 0.25 um, a tail of 8 um, cross-coupled
    nfets of 6 um, no precharge of PL and PR, and a pfet input pair left the
    slower sample at 1.6 to 2.5 ns. The pfet pair decided reads at the trip
    in 1.0 to 1.4 ns but calibration reads in 1.9 to 2.5 ns, since X sits
    higher there, and the 8 um pair put sample 12's raw offset beyond the
    trim range. Capacitors of 4 to 8 fF from SAE onto each X node, to cancel
-   the kick, and nfets of 3 and 4 um by 1 um used as such capacitors moved
-   the decision by up to 0.3 ns. Diodes of half the width, and of half the
+   the kick, and nfets of 3 and 4 um by 1 um used as such capacitors left
+   the two samples at 0.03 to 0.41 ns. Diodes of half the width, and of half the
    width and twice the length, raise X by about 25 and 45 mV. With 6 fF
    capacitors they brought 14 and 15 of 16 samples over 0.5 ns, but
    sample 12 stayed at 0.09 and 0.02 ns and the residual rose to 0.88 and
@@ -863,23 +864,25 @@ Read offset moving with the cell current
    0.55 uA, three times the residual's 0.16 uA, and the move correlated
    with the sample's margin at 0.63.
 
-   Each of the model's 12 amplifier decks now follows the calibration
-   logic's search to its code, then searches its residual with that code
-   and CAL low, as in a read, once as before and once with the nominal cell
-   current (18 uA below 1.5 V, 30 uA above) drawn from both data lines. Every
-   draw of the model adds a shift with the mean and sigma of the difference
-   to its residual in reads. ``signoff sim model --corner tt --at vdd=1.3``
-   read the shift at -0.084 uA with a sigma of 0.488 uA, and the margin
-   sigma at 0.704 uA, against 0.720 uA over the sense bench's 50 samples
-   on the same revision, 2.3% apart. With trtol and the step ceiling halved
-   the two read 0.706 and 0.705 uA. The error bound stayed at 3e-7.
-
-   The first cut searched the shift at code 0 with CAL high. There the
-   loaded offsets came out about 0.7 times the raw ones, the shift's sigma
-   0.741 uA and the margin sigma 0.898 uA, 24.6% over the sense bench and
-   27.7% over it with both halved. Twice the amplifiers (24) gave 0.747 and
-   0.899 uA, so the count was not the cause. A read runs with the logic's
-   code and CAL low, which the first cut left out.
+   Three attempts added that shift to the model. In each, every amplifier
+   deck searched its offset a second time with the nominal cell current
+   (18 uA below 1.5 V, 30 uA above) drawn from both data lines, and every
+   draw of the model added a shift with the mean and sigma of the
+   difference to its residual in reads. Searched at code 0 with CAL high,
+   the loaded offsets came out about 0.7 times the raw ones, the shift's
+   sigma 0.741 uA and the margin sigma 0.898 uA with ``signoff sim model
+   --corner tt --at vdd=1.3``, 24.6% over the sense bench's 0.720 uA, and
+   27.7% over its 0.705 uA with trtol and the step ceiling halved. With 24
+   amplifiers in place of 12 it read 0.899 uA. Searched with the code that
+   the logic's search finds and CAL low, as in a read, the shift's sigma
+   was 0.488 uA and the margin sigma 0.704 uA, 2.3% from the sense bench,
+   and 0.706 against 0.705 uA with both halved. In the CI run of that
+   revision, though, the planted access fault's run drew another amplifier
+   at sf, 0 C whose decision stayed 1 up to 153 uA with the cell current on
+   both data lines, the same late decision as in Comparator deciding after
+   the window closes, so the model gave no figure there and the fault went
+   uncaught. The shift was taken out of the model again, and the goal
+   stays open until the comparator decides at a read's trip.
 
 Noise is an estimate
    ngspice's devices are silent in a transient and it has no periodic noise

@@ -8,8 +8,8 @@ import numpy as np
 
 from vicsa.measure import first_crossing, logic_level, value_at
 from vicsa.pipe import Session, SimulationError, has_error
-from vicsa.sense import (CEILING, CODE_RAMP, HOLD_EDGE, SEARCH_LIMIT, SWITCH_EDGE, SWITCH_TIME, Bench,
-                         follow_logic, nominal, NOMINAL_CELL, NOMINAL_LSB, sample_time, trim_code, trim_shift)
+from vicsa.sense import (CEILING, CODE_RAMP, HOLD_EDGE, SEARCH_LIMIT, SWITCH_EDGE, SWITCH_TIME, Bench, nominal,
+                         NOMINAL_LSB, sample_time, trim_code)
 from vicsa.waves import WaveError, column, read_table
 
 # Tables that the model reads
@@ -26,7 +26,6 @@ CELLS = 200
 RAW_SEARCH = (1e-6, 0.05e-6)
 FULL_SEARCH = (0.3e-6, 0.05e-6)
 HALF_SEARCH = (0.1e-6, 0.02e-6)
-LOADED_SEARCH = (0.3e-6, 0.05e-6)
 FULL_SCALE = 15
 
 # A search that has not closed after this many reads has failed
@@ -266,10 +265,10 @@ class Amplifiers:
         self.code = code
         return read_table(path), edge, stop
 
-    def read(self, access, code, cal, levels, common=0.0):
+    def read(self, access, code, cal, levels):
         for index, level in enumerate(levels):
-            self.session.command(f"alter iref{index} dc = {max(level, 0.0) + common:.6e}")
-            self.session.command(f"alter irefb{index} dc = {max(-level, 0.0) + common:.6e}")
+            self.session.command(f"alter iref{index} dc = {max(level, 0.0):.6e}")
+            self.session.command(f"alter irefb{index} dc = {max(-level, 0.0):.6e}")
         saves = ["v(sae)"]
         for index in range(self.count):
             saves += [f"v(xr{index}.q0)", f"i(v.xr{index}.xinject0.vmeter)", f"i(v.xr{index}.xinjectb0.vmeter)"]
@@ -299,21 +298,6 @@ class Amplifiers:
                           [Search(offset + (top - offset) / FULL_SCALE / 2, *HALF_SEARCH)
                            for offset, top in zip(raw, full)])
         return np.array(raw), np.array(full), np.array(half)
-
-    def shifts(self, edges, raw):
-        """The calibration logic's code for one instance, then its residual
-        with that code and CAL low as in a read, and the same residual with
-        a cell's current drawn from both data lines, as at a read's trip."""
-        if self.count != 1:
-            raise ValueError("the logic's code is searched one instance at a time")
-        access = edges["cal"]
-        code = follow_logic(lambda trial: self.read(access, trial, 1, [0.0])[0][0])
-        guess = raw[0] + trim_shift(code, nominal(NOMINAL_LSB, self.supply), half=True)
-        left = search_all(lambda levels: self.read(access, code, 0, levels), [Search(guess, *LOADED_SEARCH)])
-        common = nominal(NOMINAL_CELL, self.supply)
-        loaded = search_all(lambda levels: self.read(access, code, 0, levels, common),
-                            [Search(left[0], *LOADED_SEARCH)])
-        return code, left[0], loaded[0]
 
     def reference(self, edges):
         """A read of row 15 at code 0 with no injection: the data lines, the
@@ -445,7 +429,7 @@ def simulate(root, directory, header, netlist, supply, amplifiers=AMPLIFIERS, ce
     # Search each amplifier in a deck of its own. Twelve in one deck took
     # 17 s a read against 0.6 s for one alone, with about as many time
     # points.
-    raw, full, half, residual, loaded = [], [], [], [], []
+    raw, full, half = [], [], []
     edges = reference = edge = step_scale = None
     for index in range(amplifiers):
         deck = Amplifiers(directory, mismatch_header(header, directory, instance=index), netlist, supply, 1,
@@ -457,22 +441,17 @@ def simulate(root, directory, header, netlist, supply, amplifiers=AMPLIFIERS, ce
             found = deck.searches(edges)
             if reference is None:
                 reference, edge = deck.reference(edges)
-            code, left, read = deck.shifts(edges, found[0])
-            found += ([left], [read])
-            print(f"amplifier {index}: code {code:05b}", file=sys.stderr)
         finally:
             deck.close()
-        for values, value in zip((raw, full, half, residual, loaded), found):
+        for values, value in zip((raw, full, half), found):
             values.append(value[0])
     raw, full, half = np.array(raw), np.array(full), np.array(half)
-    residual, loaded = np.array(residual), np.array(loaded)
     # Print every instance, to show that each drew its own mismatch
-    for index, (offset, top, rounded, left, read) in enumerate(zip(raw, full, half, residual, loaded)):
+    for index, (offset, top, rounded) in enumerate(zip(raw, full, half)):
         print(f"amplifier {index}: raw offset {offset * 1e6:+.3f} uA, LSB {(top - offset) / FULL_SCALE * 1e6:.3f} uA, "
-              f"half unit {(rounded - offset) * 1e6:.3f} uA, residual {left * 1e6:+.3f} uA, "
-              f"loaded {read * 1e6:+.3f} uA", file=sys.stderr)
-    write_table(os.path.join(directory, AMPLIFIER_TABLE), ["raw_ua", "full_ua", "half_ua", "residual_ua", "loaded_ua"],
-                np.column_stack([raw, full, half, residual, loaded]) * 1e6)
+              f"half unit {(rounded - offset) * 1e6:.3f} uA", file=sys.stderr)
+    write_table(os.path.join(directory, AMPLIFIER_TABLE), ["raw_ua", "full_ua", "half_ua"],
+                np.column_stack([raw, full, half]) * 1e6)
 
     currents = cell_currents(directory, mismatched, netlist, supply, edges, reference, edge, cells, step_scale)
     print(f"cells: {len(currents)} read, {np.min(currents) * 1e6:.3f} to {np.max(currents) * 1e6:.3f} uA, "

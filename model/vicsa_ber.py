@@ -1,10 +1,9 @@
 """Vicsa read-error model
 
-Read margin is the cell current less the offset at a read: the residual
-that the calibration logic's search leaves over the simulated trim steps,
-moved by the cell current that both data lines carry at a read's trip.
-Decision and read noise are estimates from .noise, since ngspice's devices
-are silent in a transient.
+Read margin is the cell current less the residual offset that the
+calibration logic's search leaves over the simulated trim steps. Decision
+and read noise are estimates from .noise, since ngspice's devices are
+silent in a transient.
 """
 
 import argparse
@@ -143,7 +142,6 @@ class Parameters:
     half: tuple
     calibration_noise: float
     read_noise: float
-    shift: tuple
 
 
 def parameters(directory):
@@ -153,9 +151,7 @@ def parameters(directory):
     raw = read_column(amplifiers, "raw_ua", 2)
     full = read_column(amplifiers, "full_ua", 2)
     half = read_column(amplifiers, "half_ua", 2)
-    left = read_column(amplifiers, "residual_ua", 2)
-    loaded = read_column(amplifiers, "loaded_ua", 2)
-    if not len(raw) == len(full) == len(half) == len(left) == len(loaded):
+    if not len(raw) == len(full) == len(half):
         raise TableError(f"{amplifiers}: columns of unequal length")
     noise_table = os.path.join(directory, NOISE_TABLE)
     calibration = read_column(noise_table, "calibration_ua", 1)[0]
@@ -165,8 +161,7 @@ def parameters(directory):
         raise TableError(f"{amplifiers}: a trim step is not positive")
     if calibration < 0 or read < 0:
         raise TableError(f"{noise_table}: negative noise")
-    return Parameters(spread(cells), spread(raw), spread(lsb), spread(half - raw), calibration, read,
-                      spread(loaded - left))
+    return Parameters(spread(cells), spread(raw), spread(lsb), spread(half - raw), calibration, read)
 
 
 def monte_carlo(figures, samples=SAMPLES, seed=SEED, chunk=CHUNK):
@@ -188,15 +183,12 @@ def monte_carlo(figures, samples=SAMPLES, seed=SEED, chunk=CHUNK):
         steps = np.column_stack([lsb, 2 * lsb, 4 * lsb, 8 * lsb, rng.normal(*figures.half, count)])
         codes = logic_codes(offsets, steps, lambda: rng.normal(0.0, figures.calibration_noise, count))
         left = residuals(offsets, steps, codes)
-        # The offset at a read's trip, where both data lines carry a cell's
-        # current, differs from the calibration's by each amplifier's shift
-        reading = left + rng.normal(*figures.shift, count)
         stored = rng.integers(0, 2, count)
-        margins = read_margins(cells, reading, stored)
+        margins = read_margins(cells, left, stored)
         _, failed = error_probability(margins, rng.normal(0.0, figures.read_noise, count))
         failures += failed
         # The sense bench reads a stored 1, so the spread is taken that way
-        sensed = read_margins(cells, reading, np.ones(count, dtype=int))
+        sensed = read_margins(cells, left, np.ones(count, dtype=int))
         total += float(np.sum(sensed))
         squares += float(np.sum(sensed ** 2))
         residual_total += float(np.sum(left))
@@ -254,8 +246,6 @@ def main(argv=None):
     print(f"lsb_ua = {figures.lsb[0]:.4f}")
     print(f"half_unit_ua = {figures.half[0]:.4f}")
     print(f"residual_sigma_ua = {residual_sigma:.4f}")
-    print(f"read_shift_mean_ua = {figures.shift[0]:.4f}")
-    print(f"read_shift_sigma_ua = {figures.shift[1]:.4f}")
     print(f"noise_estimate_calibration_ua = {figures.calibration_noise:.4f}")
     print(f"noise_estimate_read_ua = {figures.read_noise:.4f}")
     return 0

@@ -15,16 +15,14 @@ from model.vicsa_ber import (AMPLIFIER_TABLE, CELL_TABLE, NOISE_TABLE, Parameter
 from vicsa.waves import WaveError
 
 STEPS = [0.5, 1.0, 2.0, 4.0, 0.25]
-SHIFTS = [0.3, -0.2, 0.5, -0.6, 0.1, 0.0]
 
 
 def write_tables(directory, cells=None, raw=None):
     cells = np.linspace(17.0, 19.0, 200) if cells is None else cells
     raw = np.array([-1.5, -0.4, 0.3, 1.2, 2.0, -2.2]) if raw is None else raw
     write_table(os.path.join(directory, CELL_TABLE), ["cell_ua"], [[value] for value in cells])
-    write_table(os.path.join(directory, AMPLIFIER_TABLE), ["raw_ua", "full_ua", "half_ua", "residual_ua", "loaded_ua"],
-                [[value, value + 15 * 0.45, value + 0.23, 0.1 * value, 0.1 * value + shift]
-                 for value, shift in zip(raw, SHIFTS)])
+    write_table(os.path.join(directory, AMPLIFIER_TABLE), ["raw_ua", "full_ua", "half_ua"],
+                [[value, value + 15 * 0.45, value + 0.23] for value in raw])
     write_table(os.path.join(directory, NOISE_TABLE), ["calibration_ua", "read_ua"], [[0.02, 0.03]])
 
 
@@ -122,22 +120,13 @@ class Probability(unittest.TestCase):
 
     def test_margin_spread(self):
         print("probability: margin sigma of a wide cell spread")
-        figures = Parameters((18.0, 0.6), (0.0, 1.5), (0.46, 0.0), (0.23, 0.0), 0.0, 0.0, (0.0, 0.0))
+        figures = Parameters((18.0, 0.6), (0.0, 1.5), (0.46, 0.0), (0.23, 0.0), 0.0, 0.0)
         _, failures, mean, sigma, residual_sigma = monte_carlo(figures, 200_000, chunk=50_000)
         self.assertEqual(failures, 0)
         # The residual spreads about evenly over one LSB around zero
         self.assertAlmostEqual(residual_sigma, 0.46 / math.sqrt(12), delta=0.02)
         self.assertAlmostEqual(sigma, math.hypot(0.6, 0.46 / math.sqrt(12)), delta=0.02)
         self.assertAlmostEqual(mean, 18.0, delta=0.02)
-
-    def test_read_shift(self):
-        print("probability: the read's shift widens and moves the margin of a stored 1")
-        for shift in ((0.4, 0.5), (-0.4, 1.0)):
-            figures = Parameters((18.0, 0.6), (0.0, 1.5), (0.46, 0.0), (0.23, 0.0), 0.0, 0.0, shift)
-            _, _, mean, sigma, residual_sigma = monte_carlo(figures, 200_000, chunk=50_000)
-            self.assertAlmostEqual(residual_sigma, 0.46 / math.sqrt(12), delta=0.02)
-            self.assertAlmostEqual(sigma, math.sqrt(0.6 ** 2 + 0.46 ** 2 / 12 + shift[1] ** 2), delta=0.02)
-            self.assertAlmostEqual(mean, 18.0 + shift[0], delta=0.02)
 
 
 class Tables(unittest.TestCase):
@@ -150,19 +139,7 @@ class Tables(unittest.TestCase):
             self.assertAlmostEqual(figures.cell[0], 18.0)
             self.assertAlmostEqual(figures.lsb[0], 0.45)
             self.assertAlmostEqual(figures.half[0], 0.23)
-            self.assertAlmostEqual(figures.shift[0], np.mean(SHIFTS))
-            self.assertAlmostEqual(figures.shift[1], np.std(SHIFTS, ddof=1))
             self.assertEqual(main(["--tables", directory, "--samples", "20000"]), 0)
-
-    def test_without_loaded_offset(self):
-        print("tables: an amplifier table without the loaded residual fails")
-        with tempfile.TemporaryDirectory() as directory:
-            write_tables(directory)
-            write_table(os.path.join(directory, AMPLIFIER_TABLE), ["raw_ua", "full_ua", "half_ua", "residual_ua"],
-                        [[0.1, 7.0, 0.3, 0.01], [0.2, 7.1, 0.4, 0.02]])
-            with self.assertRaises(TableError):
-                parameters(directory)
-            self.assertEqual(main(["--tables", directory, "--samples", "1000"]), 1)
 
     def test_missing_table(self):
         print("tables: a missing noise table")

@@ -65,8 +65,8 @@ started.
 | Read energy | at most 11 pJ | 13.8 pJ, and 14.2 pJ in a `signoff sim macro` run of this revision (s) | macro, tt, 1.8 V | extracted slice |
 | Read bit-error probability at 1.3 V | at most 1e-6 | 3e-7 at every corner, the bound of 1e7 draws with none failing | model | model |
 | Model samples | at least 1e7 | 1e7 | model | model |
-| Model margin sigma at 1.3 V (stretch) (s) | | 0.704 uA | model, tt | model |
-| Model against transistors, margin sigma (s) | within 25% | 2.3% | goal model_agreement | model and extracted slice |
+| Model margin sigma at 1.3 V (stretch) | | 0.507 uA | model, tt | model |
+| Model against transistors, margin sigma | within 25% | 52%, and 30% against the sense bench's (s) run (not met) | goal model_agreement | model and extracted slice |
 | Time left in the strobe window after the comparator decides, reads 1 uA from a trip (project row) (s) | at least 0.5 ns | -1.57 ns at sf, 0 C, -2.78 ns at tt, 0.04 ns at ff, 85 C (not met), 0.91 ns at ss, 0 C and 1.17 ns at fs, 85 C | sense, 16 samples a corner | extracted slice |
 | Cell read current at 1.3 V | at least 5 uA | 13.6 to 24.0 uA | cell, 20 samples, 0 and 85 C | schematic |
 | Read SNM at 1.3 V | at least 60 mV | 261 to 370 mV | snm, 20 samples, 0 and 85 C | schematic |
@@ -91,8 +91,9 @@ both data lines carry a cell's current, the comparator's inputs sit low at sf an
 decides up to 2.3 ns after the strobe, and at 1.8 and 1.95 V the window is only 1.2 and 0.96 ns
 long. In three samples at tt and 1.8 V a read of a stored 1 returned 0 at 1 uA from its trip.
 The macro bench, whose reads have the whole cell current as input, read every bit right at
-every corner in the CI run of 2ca2f7c. The model now includes the shift of each amplifier's
-offset under a cell's current.
+every corner in the CI run of 2ca2f7c. The model leaves out the shift of each amplifier's
+offset when both data lines carry a cell's current, as they do at the margin's trip, and
+stands in `signoff/pending` with three recorded attempts.
 The Design notes under `doc/` describe these and the other open items, the
 Design review lists the faults found in the plan with their fixes, and the user guide is
 `doc/datasheet.rst`.
