@@ -684,6 +684,10 @@ Comparator deciding after the window closes (open)
    1.95 V. With the old windows, 8 samples at tt and ff_hot read 0.14 to
    0.38 and 0.04 to 0.14 ns. At tt and 1.3 V the 50 samples of the margin
    sigma row read sample 12's margin at 20.10 uA and the sigma at 0.720 uA.
+   With trtol and the step ceiling halved the same 50 samples read the
+   sigma at 0.705 uA and moved the residuals by at most 0.018 uA, but
+   ``resolve_margin_ns`` by up to 0.46 ns (sample 17, from 0.51 to
+   0.05 ns), so that figure is not settled within its margin.
    With the word line on through the decision, three of 16 samples at tt
    and 1.8 V read a stored 1 near its trip with outputs that fell together
    and never stood apart within 4 ns, and Q took the wrong value. The

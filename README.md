@@ -126,13 +126,15 @@ off the macro and `signoff run signoff/vicsa_slice.toml` the drawn slice. The la
 each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
 
-`.ci/run` on a clean clone of revision 2ca2f7c took 118 minutes (7101 s) on an 8-thread
-machine at 2 GHz: 102 minutes for the rows' runs (94 CPU minutes per core at best), 14 for
-the planted faults, and the slice's sign-off beside them. Two other simulations shared the
-machine for its first 12 minutes. It ended SIGNOFF OPEN for the macro, with the read energy
-and the model's agreement in `signoff/pending`, and SIGNOFF PASS for the slice. CI's limit
-is 120 minutes. The Design notes (CI over its 120-minute limit) say what each bench costs
-and why CI's run of an earlier revision was stopped at that limit.
+`.ci/run` on a clean clone of revision 3aba0ff took 70 minutes (4199 s) on an 8-thread
+machine at 2 GHz: 60 minutes for the rows' runs and 9 for the planted faults,
+with the slice's sign-off beside them. It ended SIGNOFF OPEN for the macro, with the read
+energy, the comparator's time in the strobe window and the model's agreement in
+`signoff/pending`, and SIGNOFF PASS for the slice. Its model printed a margin sigma of
+0.507 uA at tt and 1.3 V, and its sense bench 0.720 uA. CI's limit is 120 minutes. The
+Design notes (CI over its 120-minute limit) say what each bench costs and why CI's run of an
+earlier revision was stopped at that limit. The results table above still quotes the run of
+2ca2f7c where it says so.
 
 Runs outside CI are make targets: `make layout` draws the slice, `make sense-diagnostics`
 adds the trim step and the late-strobe move to every sense sample, `make convergence` repeats
